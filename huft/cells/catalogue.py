@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# catalogue.py  Every HUFT cell with its function, pins and kind
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from huft.cells import inverters, physical
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:      str
+    function:  str
+    inputs:    tuple
+    outputs:   tuple
+    drive:     int
+    kind:      str                     # logic, sequential or physical
+    use_case:  int
+    lef_class: str
+    build:     object = field(repr=False, compare=False)
+    supplies:  tuple = ("VGND", "VNB", "VPB", "VPWR")
+
+    @property
+    def ports(self):
+        """Port order of the kit: inputs, supplies, outputs."""
+        return self.inputs + self.supplies + self.outputs
+
+
+CELLS = [
+    Cell("huft__inv_2",    "Y = !A", ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inv_2),
+    Cell("huft__buf_4",    "X = A", ("A",), ("X",), 4, "logic", 1, "CORE", inverters.buf_4),
+    Cell("huft__tap_1",    "", (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,
+         supplies=("VGND", "VPWR")),
+    Cell("huft__fill_1",   "", (), (), 1, "physical", 1, "CORE SPACER", physical.fill(1)),
+    Cell("huft__fill_2",   "", (), (), 2, "physical", 1, "CORE SPACER", physical.fill(2)),
+    Cell("huft__fill_4",   "", (), (), 4, "physical", 1, "CORE SPACER", physical.fill(4)),
+    Cell("huft__fill_8",   "", (), (), 8, "physical", 1, "CORE SPACER", physical.fill(8)),
+    Cell("huft__decap_4",  "", (), (), 4, "physical", 1, "CORE", physical.decap(4)),
+    Cell("huft__decap_8",  "", (), (), 8, "physical", 1, "CORE", physical.decap(8)),
+]
+
+BY_NAME = {cell.name: cell for cell in CELLS}

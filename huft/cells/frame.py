@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# frame.py  Rails, wells, implants and pins of the row template
+# ----------------------------------------------------------------------------
+from huft import tech
+from huft.layout.shapes import CellLayout, LayoutError
+from huft.layout.wire import Path
+
+RAIL_Y = {"VGND": 0, "VPWR": tech.ROW_HEIGHT}
+
+
+def new_cell(name, width):
+    return CellLayout(name, width)
+
+
+# ----------------------------------------------------------------------------
+# Supplies and wells
+# ----------------------------------------------------------------------------
+def rails(layout):
+    width = layout.width
+    half_metal = tech.RAIL_WIDTH // 2
+    for net, y in RAIL_Y.items():
+        layout.add("met1.drawing", 0, y - half_metal, width, y + half_metal, net)
+        layout.add("met1.pin", 0, y - half_metal, width, y + half_metal, net)
+        layout.label("met1.label", net, tech.column_x(0), y)
+        points = [(tech.column_x(0), y), (tech.column_x(width // tech.SITE_WIDTH - 1), y)]
+        rail = Path("li1", points, net=net, cell=layout.name, axis="h")
+        for index in range(width // tech.SITE_WIDTH):
+            rail.via("mcon", tech.column_x(index), y)
+        rail.draw(layout)
+        # li1 rail runs the full width so that abutting rails merge
+        half_li = tech.LI_RAIL_WIDTH // 2
+        layout.add("li1.drawing", 0, y - half_li, width, y + half_li, net)
+
+
+def wells(layout, implants=True):
+    width = layout.width
+    over = tech.WELL_OVERHANG
+    top = tech.ROW_HEIGHT + over
+    layout.add("nwell.drawing", -over, tech.NWELL_EDGE, width + over, top, "VPB")
+    layout.add("hvtp.drawing", 0, tech.HVTP_EDGE, width, tech.ROW_HEIGHT)
+    if implants:
+        layout.add("nsdm.drawing", 0, -over, width, tech.NSDM_TOP)
+        layout.add("psdm.drawing", 0, tech.PSDM_BOTTOM, width, top)
+    layout.add("areaid.standardc", 0, 0, width, tech.ROW_HEIGHT)
+
+
+def body_pins(layout):
+    x = tech.column_x(0)
+    half = tech.RULES["li.1"] // 2
+    top = tech.ROW_HEIGHT
+    layout.add("nwell.pin", x - half, top - half, x + half, top + half, "VPB")
+    layout.label("nwell.label", "VPB", x, top)
+    layout.add("pwell.pin", x - half, -half, x + half, half, "VNB")
+    layout.label("pwell.label", "VNB", x, 0)
+
+
+def frame(layout):
+    rails(layout)
+    wells(layout)
+    body_pins(layout)
+
+
+# ----------------------------------------------------------------------------
+# Wiring helpers
+# ----------------------------------------------------------------------------
+def to_rail(layout, transistor, x, net):
+    """li1 from a contact column of a transistor to its row's rail."""
+    rows = transistor.contact_centres()
+    end = rows[0] if transistor.kind == "n" else rows[-1]
+    Path("li1", [(x, RAIL_Y[net]), (x, end)], net=net, cell=layout.name).draw(layout)
+
+
+def signal_pin(layout, net, x, y):
+    """Marks every li1 shape of a net as its pin, labelled at a track crossing."""
+    if (x - tech.COLUMN_OFFSET) % tech.COLUMN_PITCH or (y - tech.TRACK_OFFSET) % tech.TRACK_PITCH:
+        raise LayoutError(f"{layout.name}: pin {net} label at ({x}, {y}) is not on a "
+                          f"li1 track crossing")
+    shapes = layout.on("li1.drawing", net)
+    if not any(r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1 for r in shapes):
+        raise LayoutError(f"{layout.name}: pin {net} label at ({x}, {y}) is off its li1")
+    for rect in shapes:
+        layout.add("li1.pin", rect.x0, rect.y0, rect.x1, rect.y1, net)
+    layout.label("li1.label", net, x, y)

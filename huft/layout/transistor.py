@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# transistor.py  One MOSFET finger in the n or p row
+# ----------------------------------------------------------------------------
+from huft import tech
+from huft.layout.shapes import LayoutError
+from huft.layout.wire import Path
+
+# gate centre to contact column, and contact column to diffusion end
+COLUMN_OFFSET = tech.COLUMN_PITCH // 2
+DIFF_BEYOND_COLUMN = tech.RULES["licon.1"] // 2 + tech.RULES["licon.5a"]
+RAIL_NET = {"n": "VGND", "p": "VPWR"}
+
+
+def contact_rows(bottom, top):
+    """Centres of the licon cuts that fit in a diffusion column from bottom to top."""
+    size = tech.RULES["licon.1"]
+    pitch = size + tech.RULES["licon.2"]
+    room = top - bottom - 2 * tech.RULES["licon.5c"]
+    count = (room - size) // pitch + 1
+    if count < 1:
+        return []
+    span = (count - 1) * pitch
+    first = tech.snap((bottom + top - span) / 2)
+    return [first + pitch * k for k in range(count)]
+
+
+class Transistor:
+    """A MOSFET finger centred on gate x, in the n or p row of the template."""
+
+    def __init__(self, cell, kind, width, x, nets, length=tech.GATE_LENGTH, flavour=None,
+                 contacts=(True, True)):
+        if flavour is None:
+            flavour = "hvt" if kind == "p" else ""
+        if kind not in ("n", "p"):
+            raise LayoutError(f"{cell}: transistor kind {kind!r} is neither n nor p")
+        if (kind, flavour) not in tech.DEVICES:
+            raise LayoutError(f"{cell}: no {kind}fet of flavour {flavour!r} in the kit")
+        if length != tech.GATE_LENGTH:
+            raise LayoutError(f"{cell}: gate length L = {length} nm, the template draws "
+                              f"{tech.GATE_LENGTH} nm only")
+        if width < tech.MIN_WIDTH[kind]:
+            raise LayoutError(f"{cell}: {kind}fet W = {width} nm is below the kit's model "
+                              f"minimum of {tech.MIN_WIDTH[kind]} nm")
+        row = tech.N_ROW if kind == "n" else tech.P_ROW
+        if width > row[1] - row[0]:
+            raise LayoutError(f"{cell}: {kind}fet W = {width} nm does not fit the "
+                              f"{row[1] - row[0]} nm row")
+        if width % (2 * tech.GRID):
+            raise LayoutError(f"{cell}: {kind}fet W = {width} nm is off the grid")
+        self.cell = cell
+        self.kind = kind
+        self.flavour = flavour
+        self.model = tech.DEVICES[(kind, flavour)]
+        self.width = width
+        self.length = length
+        self.x = int(x)
+        self.source, self.gate, self.drain = nets
+        self.contacts = contacts
+
+        # n fingers sit on the bottom of their row, p fingers on the top
+        if kind == "n":
+            self.bottom, self.top = row[0], row[0] + width
+        else:
+            self.bottom, self.top = row[1] - width, row[1]
+
+    # ------------------------------------------------------------------------
+    # Anchors
+    # ------------------------------------------------------------------------
+    @property
+    def left_column(self):
+        return self.x - COLUMN_OFFSET
+
+    @property
+    def right_column(self):
+        return self.x + COLUMN_OFFSET
+
+    @property
+    def gate_bottom(self):
+        return self.bottom - tech.RULES["poly.8"]
+
+    @property
+    def gate_top(self):
+        return self.top + tech.RULES["poly.8"]
+
+    @property
+    def diff_box(self):
+        reach = COLUMN_OFFSET + DIFF_BEYOND_COLUMN
+        return (self.x - reach, self.bottom, self.x + reach, self.top)
+
+    @property
+    def keepout(self):
+        """Box that neighbours of other diffusion nets must keep clear of."""
+        x0, y0, x1, y1 = self.diff_box
+        space = tech.RULES["difftap.3"]
+        return (x0 - space, y0, x1 + space, y1)
+
+    def contact_centres(self):
+        return contact_rows(self.bottom, self.top)
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+    def draw(self, layout):
+        x0, y0, x1, y1 = self.diff_box
+        half_gate = self.length // 2
+        layout.add("diff.drawing", x0, y0, x1, y1)
+        layout.add("poly.drawing", self.x - half_gate, self.gate_bottom,
+                   self.x + half_gate, self.gate_top, self.gate)
+
+        implant = "nsdm.drawing" if self.kind == "n" else "psdm.drawing"
+        grow = tech.RULES["nsd.5a"]
+        layout.add(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        if self.flavour == "hvt":
+            grow = tech.RULES["hvtp.4"]
+            layout.add("hvtp.drawing", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+        for side, (wanted, net, column) in enumerate(
+                ((self.contacts[0], self.source, self.left_column),
+                 (self.contacts[1], self.drain, self.right_column))):
+            region = (x0, self.x - half_gate) if side == 0 else (self.x + half_gate, x1)
+            layout.regions.append(("sd", net, (region[0], y0, region[1], y1)))
+            if not wanted:
+                continue
+            self._contact_strip(layout, column, net)
+
+        layout.regions.append(("gate", self.gate,
+                               (self.x - half_gate, y0, self.x + half_gate, y1)))
+        layout.devices.append(self)
+        return self
+
+
+    def _contact_strip(self, layout, column, net):
+        """li1 over a column of contacts.
+
+        Where the column is not the rail's own net, the contact next to the
+        rail takes its li1 enclosure across the column (li.5), so that the
+        strip stays li.3 clear of the li1 rail.
+        """
+        rows = self.contact_centres()
+        if self.kind == "p":
+            rows = rows[::-1]
+        outer, inner = rows[0], rows[-1]
+        if net == RAIL_NET[self.kind]:
+            strip = Path("li1", [(column, outer), (column, inner)], net=net, cell=self.cell)
+            for y in rows:
+                strip.via("licon", column, y)
+            strip.draw(layout)
+            return
+        Path("li1", [(column, outer)], net=net, cell=self.cell, axis="h").via(
+            "licon", column, outer).draw(layout)
+        if len(rows) > 1:
+            strip = Path("li1", [(column, outer), (column, inner)], net=net, cell=self.cell)
+            for y in rows[1:]:
+                strip.via("licon", column, y)
+            strip.draw(layout)
+
+def gate_contact(layout, x, y, net, cell="", poly_axis="v", li_points=None, vias=()):
+    """A poly contact in the channel: licon, poly pad, npc and its li1 pad.
+
+    The poly pad takes the one-axis enclosure along poly_axis. li_points, if
+    given, is the li1 centre line that the contact lies on, and vias lists
+    more cuts (kind, x, y) on that line.
+    """
+    if not tech.GATE_CONTACT_Y[0] <= y <= tech.GATE_CONTACT_Y[-1]:
+        raise LayoutError(f"{cell}: gate contact of {net} at y = {y} nm lies outside the "
+                          f"channel band {tech.GATE_CONTACT_Y[0]} to {tech.GATE_CONTACT_Y[-1]} nm")
+    half = tech.RULES["licon.1"] // 2
+    around, along = tech.RULES["licon.8"], tech.RULES["licon.8a"]
+    if poly_axis == "v":
+        layout.add("poly.drawing", x - half - around, y - half - along,
+                   x + half + around, y + half + along, net)
+    else:
+        layout.add("poly.drawing", x - half - along, y - half - around,
+                   x + half + along, y + half + around, net)
+    grow = half + tech.RULES["licon.15"]
+    layout.add("npc.drawing", x - grow, y - grow, x + grow, y + grow)
+    pad = Path("li1", li_points or [(x, y)], net=net, cell=cell)
+    pad.via("licon", x, y)
+    for kind, via_x, via_y in vias:
+        pad.via(kind, via_x, via_y)
+    pad.draw(layout)
+    return pad
