@@ -25,6 +25,11 @@ def test_met1_just_under_spacing_removes_a_point():
     assert not ok
 
 
+def test_met1_at_spacing_keeps_the_point():
+    report, ok = access.check([CASES / "access_met1_140.lef"])
+    assert report == ["pass huft__probe_met1/A: 2 access points"]
+
+
 def test_met1_just_over_spacing_keeps_the_point():
     report, ok = access.check([CASES / "access_met1_145.lef"])
     assert report == ["pass huft__probe_met1/A: 2 access points"]

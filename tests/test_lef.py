@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 
+import gdstk
 import pytest
 
 from huft import build
@@ -14,6 +15,14 @@ def test_l_shape_splits_into_two_rectangles():
     points = [(0, 0), (400, 0), (400, 170), (170, 170), (170, 600), (0, 600)]
     rects = lef.rectangles(points)
     assert rects == [(0, 0, 400, 170), (0, 170, 170, 600)]
+
+
+def test_ring_with_hole_splits_into_four_rectangles():
+    ring = gdstk.boolean(gdstk.rectangle((0, 0), (1, 1)),
+                         gdstk.rectangle((0.3, 0.3), (0.7, 0.7)), "not", precision=1e-3)
+    rects = [r for polygon in ring for r in lef.rectangles(lef.to_nm(polygon.points))]
+    assert len(rects) == 4
+    assert sum((r[2] - r[0]) * (r[3] - r[1]) for r in rects) == 1000 * 1000 - 400 * 400
 
 
 def test_non_manhattan_polygon_is_an_error():

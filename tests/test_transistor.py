@@ -5,14 +5,14 @@ import pytest
 
 from huft.layout.shapes import CellLayout, LayoutError
 from huft.layout.stack import Row
-from huft.layout.transistor import Transistor, contact_rows
+from huft.layout.transistor import Transistor, contact_rows, gate_contact
 
 NETS = ("VGND", "A", "Y")
 
 
 def test_nfet_below_model_minimum_names_cell_and_width():
-    with pytest.raises(LayoutError, match=r"huft__probe: nfet W = 415 nm"):
-        Transistor("huft__probe", "n", 415, 690, NETS)
+    with pytest.raises(LayoutError, match=r"huft__probe: nfet W = 410 nm is below"):
+        Transistor("huft__probe", "n", 410, 690, NETS)
 
 
 def test_nfet_at_model_minimum_is_drawn():
@@ -49,3 +49,15 @@ def test_wide_gate_keeps_contact_clear_of_branches():
     # li1 pad of a contact on the gate line against the branch of a column
     assert (gate - 85) - (left + 85) >= 170
     assert middle - left == 680
+
+
+def test_gate_contact_above_channel_band_is_an_error():
+    layout = CellLayout("huft__probe", 1380)
+    with pytest.raises(LayoutError, match=r"huft__probe: gate contact of A at y = 2550"):
+        gate_contact(layout, 690, 2550, "A", "huft__probe")
+
+
+def test_gate_contact_on_top_track_of_band_is_drawn():
+    layout = CellLayout("huft__probe", 1380)
+    gate_contact(layout, 690, 2210, "A", "huft__probe")
+    assert layout.on("licon1.drawing")

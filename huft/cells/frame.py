@@ -2,14 +2,10 @@
 # frame.py  Rails, wells, implants and pins of the row template
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.layout.shapes import CellLayout, LayoutError
+from huft.layout.shapes import LayoutError
 from huft.layout.wire import Path
 
 RAIL_Y = {"VGND": 0, "VPWR": tech.ROW_HEIGHT}
-
-
-def new_cell(name, width):
-    return CellLayout(name, width)
 
 
 # ----------------------------------------------------------------------------
@@ -36,7 +32,7 @@ def wells(layout, implants=True):
     width = layout.width
     over = tech.WELL_OVERHANG
     top = tech.ROW_HEIGHT + over
-    layout.add("nwell.drawing", -over, tech.NWELL_EDGE, width + over, top, "VPB")
+    layout.add("nwell.drawing", -over, tech.NWELL_EDGE, width + over, top)
     layout.add("hvtp.drawing", 0, tech.HVTP_EDGE, width, tech.ROW_HEIGHT)
     if implants:
         layout.add("nsdm.drawing", 0, -over, width, tech.NSDM_TOP)

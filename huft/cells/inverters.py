@@ -2,7 +2,8 @@
 # inverters.py  Inverter and buffer cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import RAIL_Y, frame, new_cell, signal_pin, to_rail
+from huft.cells.frame import RAIL_Y, frame, signal_pin, to_rail
+from huft.layout.shapes import CellLayout
 from huft.layout.stack import Stack
 from huft.layout.transistor import gate_contact
 from huft.layout.wire import Path
@@ -22,6 +23,16 @@ def supply_columns(layout, stack):
                 if net in RAIL_Y and x not in done:
                     to_rail(layout, transistor, x, net)
                     done.add(x)
+
+
+def stacked_cell(name, n_sequence, p_sequence):
+    """A framed cell holding a stack of unit fingers, supply columns tied to rails."""
+    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH)
+    layout = CellLayout(name, stack.width)
+    frame(layout)
+    stack.draw(layout)
+    supply_columns(layout, stack)
+    return layout, stack
 
 
 def column_link(layout, stack, x, net, jog=None):
@@ -52,13 +63,9 @@ def poly_strap(layout, x0, x1, y, net):
 # huft__inv_2
 # ----------------------------------------------------------------------------
 def inv_2(name="huft__inv_2"):
-    stack = Stack(name, ["VGND", "A", "Y", "A", "VGND"], ["VPWR", "A", "Y", "A", "VPWR"],
-                  N_WIDTH, P_WIDTH)
-    layout = new_cell(name, stack.width)
-    frame(layout)
-    stack.draw(layout)
-    supply_columns(layout, stack)
-    (gate_a, _), (gate_b, _) = [(g[0], g[1]) for g in stack.n.gates]
+    layout, stack = stacked_cell(name, ["VGND", "A", "Y", "A", "VGND"],
+                                 ["VPWR", "A", "Y", "A", "VPWR"])
+    gate_b = stack.n.gate_positions[-1]
     out_x = stack.n.column(1)
 
     # output branch, widened over the next track for pin access
@@ -90,13 +97,9 @@ def inv_2(name="huft__inv_2"):
 def buf_4(name="huft__buf_4"):
     n_sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
     p_sequence = [net if net != "VGND" else "VPWR" for net in n_sequence]
-    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH)
-    layout = new_cell(name, stack.width)
-    frame(layout)
-    stack.draw(layout)
-    supply_columns(layout, stack)
-    gates = [g[0] for g in stack.n.gates]
-    columns = [c[0] for c in stack.n.columns]
+    layout, stack = stacked_cell(name, n_sequence, p_sequence)
+    gates = stack.n.gate_positions
+    columns = stack.n.column_positions
     track = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
 
     # input gate contact on its own line; the n1 branch steps left around it

@@ -2,9 +2,9 @@
 # physical.py  Tap, fill and decap cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import RAIL_Y, frame, new_cell, rails, wells
-from huft.cells.inverters import HALF_GATE, N_WIDTH, P_WIDTH, poly_strap, supply_columns
-from huft.layout.stack import Stack
+from huft.cells.frame import RAIL_Y, frame, rails, wells
+from huft.cells.inverters import HALF_GATE, N_WIDTH, P_WIDTH, poly_strap, stacked_cell
+from huft.layout.shapes import CellLayout
 from huft.layout.transistor import contact_rows, gate_contact
 from huft.layout.wire import Path
 
@@ -13,7 +13,7 @@ from huft.layout.wire import Path
 # huft__tap_1
 # ----------------------------------------------------------------------------
 def tap_1(name="huft__tap_1"):
-    layout = new_cell(name, tech.SITE_WIDTH)
+    layout = CellLayout(name, tech.SITE_WIDTH)
     rails(layout)
     wells(layout, implants=False)
     width = layout.width
@@ -41,7 +41,7 @@ def tap_1(name="huft__tap_1"):
 # ----------------------------------------------------------------------------
 def fill(sites):
     def build(name=f"huft__fill_{sites}"):
-        layout = new_cell(name, sites * tech.SITE_WIDTH)
+        layout = CellLayout(name, sites * tech.SITE_WIDTH)
         frame(layout)
         return layout
     return build
@@ -57,13 +57,9 @@ def decap(sites):
         fingers = sites - 2
         n_sequence = ["VGND"] + ["VPWR", "VGND"] * fingers
         p_sequence = ["VPWR"] + ["VGND", "VPWR"] * fingers
-        stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH)
-        layout = new_cell(name, stack.width)
-        frame(layout)
-        stack.draw(layout)
-        supply_columns(layout, stack)
-        gates = [g[0] for g in stack.n.gates]
-        columns = [c[0] for c in stack.n.columns]
+        layout, stack = stacked_cell(name, n_sequence, p_sequence)
+        gates = stack.n.gate_positions
+        columns = stack.n.column_positions
         n_y, p_y = tech.GATE_CONTACT_Y[1], tech.GATE_CONTACT_Y[3]
 
         # n gates up to a strap tied to a VPWR branch from the p row

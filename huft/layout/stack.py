@@ -74,6 +74,14 @@ class Row:
             raise LayoutError(f"{self.cell}: {self.kind} row sequence ends on a gate")
 
     @property
+    def gate_positions(self):
+        return [gate[0] for gate in self.gates]
+
+    @property
+    def column_positions(self):
+        return [column[0] for column in self.columns]
+
+    @property
     def right_edge(self):
         return self.columns[-1][0] + DIFF_BEYOND_COLUMN
 

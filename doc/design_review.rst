@@ -1,0 +1,167 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Review findings and what covers each
+.. ----------------------------------------------------------------------------
+
+==============================
+HUFT Design Review Findings
+==============================
+
+The HUFT plan was reviewed before any cell was drawn, and a second set of
+cases was raised later from the plan and the specification. This document
+lists each finding with its failing case, its severity, the fix that the
+plan took, and the test or run that covers it today. A finding whose part is
+not built yet names the row of signoff/pending that holds it open.
+
+1. First review
+===============
+
+The table below lists the findings of the first review, most serious first.
+"CI run" means ``make check`` as run by .ci/run, whose ``signoff run`` judges
+the drawn checks of every listed cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A gate contact on a 0.46 pitch between two li1 branches that cross
+       the channel is 0.06 from each (li.3 asks 0.17). A complementary pair
+       that crosses needs a free column.
+     - blocks the release
+     - The gate pitch widens to 0.68 there, or the contact moves to a free
+       column. ``huft__inv_2`` puts its input contact in the free column
+       beside its gates, and ``huft__buf_4`` steps its input-node branch
+       aside in the channel.
+     - ``test_wide_gate_keeps_contact_clear_of_branches``; drc on
+       ``huft__inv_2`` and ``huft__buf_4`` in the CI run; the multiplexers
+       and storage cells under ``plan:cell:`` rows
+   * - R2
+     - Junctions of two nets on adjacent channel tracks of one column are
+       0.17 apart (ct.2 asks 0.19), their met1 pads 0.11 (m1.2 asks 0.14).
+     - blocks the release
+     - The router's junction blocks the neighbouring tracks of its column;
+       at most three junctions in a column.
+     - ``plan:part:channel-router``. The first cells hold two mcon
+       junctions, both in ``huft__buf_4`` on one track in different
+       columns, and pass drc.
+   * - R3
+     - Without a buffer cell OpenROAD stops in repair_design (RSZ-0022) and
+       clock_tree_synthesis (RSZ-0110).
+     - blocks the release
+     - ``huft__buf_4`` is built with the first cells.
+     - drc, lvs, lef and abutment of ``huft__buf_4`` in the CI run; its use
+       in the flow under ``plan:block:rowmix``
+   * - R4
+     - The stock flow synthesises the mapped netlist and removes or adds
+       cells and buffers.
+     - blocks the release
+     - Yosys is skipped, every instance is dont_touch, ports are not
+       buffered, no timing-driven buffer removal.
+     - ``plan:block:rowmix``
+   * - R5
+     - A tap centred on a rail is 0.15 from the flipped row's diffusion
+       (difftap.3 asks 0.27).
+     - blocks the release
+     - Tap diffusion lies inside its own row. ``huft__tap_1`` draws its taps
+       from 0.315 to 0.845 and from 3.235 to 3.765.
+     - drc and abutment (every pair and flip, with the tap) in the CI run
+   * - R6
+     - A port order of inputs, outputs, supplies ties a bench's Q to a
+       supply; lvs fails port_order when LEF and schematic differ.
+     - degrades the studies' figures
+     - The kit's order (inputs, VGND, VNB, VPB, VPWR, outputs) in every
+       schematic and LEF. Benches read the order from each netlist.
+     - ``test_inverter_abstract_has_kit_port_order_and_antenna``; lvs and
+       lef in the CI run; benches under the ``plan:study:`` rows
+   * - R7
+     - One-hot multiplexers fail ``logic`` with two selects set, select
+       moves need handover steps, and two selects set draw 67 to 353 uA.
+     - blocks the release
+     - One-hot legal states, x outside them in Verilog, handover vectors,
+       RESET_B on cfglat_1 and the tile wiring rule.
+     - ``plan:cell:huft__ohmux4_1``, ``plan:cell:huft__ohmux6_1``,
+       ``plan:cell:huft__cfglat_1``
+   * - R8
+     - The read-path study with ideal sources favours the transmission-gate
+       multiplexer.
+     - degrades a figure
+     - Both multiplexers are driven by an inv_1 stage.
+     - ``plan:study:read-path``
+   * - R9
+     - 7 x 7 constraint grids need about 35,000 transients a pin and corner.
+     - degrades the CI budget
+     - 3 x 3 grids, warm starts, side states at the corners, a 5 ps step,
+       runs split per pin and table.
+     - ``plan:budget:characterisation``
+   * - R10
+     - A CLK capacitance target against the kit's plain SPICE fails at every
+       corner while dff_1 beats the extracted reference.
+     - breaks use case 2
+     - Extracted against extracted in one run, and against the kit's
+       Liberty; the plain figure is reported beside them.
+     - ``plan:study:clock-load``
+   * - R11
+     - With 18 row cells an ordinary run judges 500 of 666 junctions.
+     - note
+     - Written down in the template document, Section 8.
+     - doc/template.rst; the nine cells of build step 1 give 171 junctions,
+       all judged in the CI run
+
+2. Second review
+================
+
+The cases below were raised from the plan and the specification without
+simulation. Each is entered with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The cell LEF carries no antenna data and the library has no antenna
+       diode. A minimum input gate of 0.126 um2 on a long met2 net breaks
+       the kit's ratio, and the router sees no gate area, so it repairs
+       nothing.
+     - blocks a routed tile
+     - Every signal pin of the LEF now carries ANTENNAGATEAREA and
+       ANTENNADIFFAREA from the generator's gate and source-drain regions.
+       An antenna diode cell and check_antennas on every routed block are
+       proposed. The diode changes the cell list, so it waits for a design
+       review.
+     - ``test_antenna_areas_match_hand_calculation`` (``huft__inv_2`` A:
+       2 x 1.65 x 0.15 = 0.495 um2) for the LEF data;
+       ``plan:cell:huft__diode_2`` and ``plan:check:block-antenna`` for the
+       rest
+   * - S2
+     - Select arcs of the multiplexers are characterised with ideal data
+       sources. In the slice the data pin is a latch output whose resistance
+       adds about 20 ps at ss, which static timing never sees, and ``arcs``
+       re-simulates the same optimistic condition.
+     - degrades timing
+     - The characteriser will drive the data pins of select arcs with
+       inv_1, and one slice select path will be compared with ngspice. If
+       ``arcs`` can't model the driven data pin, the difference goes on a
+       ``tool:`` row.
+     - ``plan:rule:select-arc-drivers``
+
+3. Checks that held
+===================
+
+The first review also worked the cases below and found no fault. The drawn
+template keeps each of them, and drc and abutment in the CI run judge them.
+The n row lies 1.155 from the nwell and the p row 0.805 inside it. Poly end
+caps meet the mirrored row's at exactly 0.21 (poly.2). Gate contacts are
+centred between 1.19 and 2.21, inside the band that licon.14 and licon.9
+allow (1.16 to 2.525), and the generator refuses a contact outside it. The
+kit's nfet_01v8 has no model below W = 0.42, and the transistor primitive
+refuses a narrower nfet.
