@@ -28,6 +28,7 @@ def test_met1_just_under_spacing_removes_a_point():
 def test_met1_at_spacing_keeps_the_point():
     report, ok = access.check([CASES / "access_met1_140.lef"])
     assert report == ["pass huft__probe_met1/A: 2 access points"]
+    assert ok
 
 
 def test_met1_just_over_spacing_keeps_the_point():

@@ -40,7 +40,7 @@ def test_gds_carries_a_fixed_timestamp(tmp_path):
     # BGNLIB follows the 6-byte HEADER record; its first field is the year since 1900
     assert build.main(["--out", str(tmp_path), "huft__fill_1"]) == 0
     data = (tmp_path / "huft__fill_1.gds").read_bytes()
-    length, record = struct.unpack(">HH", data[6:10])
+    _, record = struct.unpack(">HH", data[6:10])
     assert record == 0x0102
     modified = struct.unpack(">6h", data[10:22])
     assert modified == (70, 1, 1, 0, 0, 0)

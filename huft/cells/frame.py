@@ -2,10 +2,14 @@
 # frame.py  Rails, wells, implants and pins of the row template
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.layout.shapes import LayoutError
+from huft.layout.shapes import CellLayout, LayoutError
+from huft.layout.stack import Stack
 from huft.layout.wire import Path
 
 RAIL_Y = {"VGND": 0, "VPWR": tech.ROW_HEIGHT}
+HALF_GATE = tech.GATE_LENGTH // 2
+N_WIDTH = 650                          # unit fingers, as sky130_fd_sc_hd's _1 stage
+P_WIDTH = 1000
 
 
 # ----------------------------------------------------------------------------
@@ -66,6 +70,13 @@ def to_rail(layout, transistor, x, net):
     Path("li1", [(x, RAIL_Y[net]), (x, end)], net=net, cell=layout.name).draw(layout)
 
 
+def poly_strap(layout, x0, x1, y, net):
+    """Poly joining gates at height y, as tall as a contact's poly pad."""
+    half = tech.RULES["licon.1"] // 2 + tech.RULES["licon.8a"]
+    layout.add("poly.drawing", min(x0, x1) - HALF_GATE, y - half,
+               max(x0, x1) + HALF_GATE, y + half, net)
+
+
 def signal_pin(layout, net, x, y):
     """Marks every li1 shape of a net as its pin, labelled at a track crossing."""
     if (x - tech.COLUMN_OFFSET) % tech.COLUMN_PITCH or (y - tech.TRACK_OFFSET) % tech.TRACK_PITCH:
@@ -77,3 +88,28 @@ def signal_pin(layout, net, x, y):
     for rect in shapes:
         layout.add("li1.pin", rect.x0, rect.y0, rect.x1, rect.y1, net)
     layout.label("li1.label", net, x, y)
+
+
+# ----------------------------------------------------------------------------
+# Stacked cells
+# ----------------------------------------------------------------------------
+def supply_columns(layout, stack):
+    """Ties every contact column of a supply net to its rail."""
+    for row in (stack.n, stack.p):
+        done = set()
+        for transistor in row.transistors:
+            for x, net in ((transistor.left_column, transistor.source),
+                           (transistor.right_column, transistor.drain)):
+                if net in RAIL_Y and x not in done:
+                    to_rail(layout, transistor, x, net)
+                    done.add(x)
+
+
+def stacked_cell(name, n_sequence, p_sequence):
+    """A framed cell holding a stack of unit fingers, supply columns tied to rails."""
+    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH)
+    layout = CellLayout(name, stack.width)
+    frame(layout)
+    stack.draw(layout)
+    supply_columns(layout, stack)
+    return layout, stack

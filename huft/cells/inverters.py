@@ -2,37 +2,9 @@
 # inverters.py  Inverter and buffer cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import RAIL_Y, frame, signal_pin, to_rail
-from huft.layout.shapes import CellLayout
-from huft.layout.stack import Stack
+from huft.cells.frame import poly_strap, signal_pin, stacked_cell
 from huft.layout.transistor import gate_contact
 from huft.layout.wire import Path
-
-N_WIDTH = 650
-P_WIDTH = 1000
-HALF_GATE = tech.GATE_LENGTH // 2
-
-
-def supply_columns(layout, stack):
-    """Ties every contact column of a supply net to its rail."""
-    for row in (stack.n, stack.p):
-        done = set()
-        for transistor in row.transistors:
-            for x, net in ((transistor.left_column, transistor.source),
-                           (transistor.right_column, transistor.drain)):
-                if net in RAIL_Y and x not in done:
-                    to_rail(layout, transistor, x, net)
-                    done.add(x)
-
-
-def stacked_cell(name, n_sequence, p_sequence):
-    """A framed cell holding a stack of unit fingers, supply columns tied to rails."""
-    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH)
-    layout = CellLayout(name, stack.width)
-    frame(layout)
-    stack.draw(layout)
-    supply_columns(layout, stack)
-    return layout, stack
 
 
 def column_link(layout, stack, x, net, jog=None):
@@ -50,13 +22,6 @@ def column_link(layout, stack, x, net, jog=None):
         jog_x, low, high = jog
         points = [(x, bottom), (x, low), (jog_x, low), (jog_x, high), (x, high), (x, top)]
     return Path("li1", points, net=net, cell=layout.name)
-
-
-def poly_strap(layout, x0, x1, y, net):
-    """Poly joining gates at height y, as tall as a contact's poly pad."""
-    half = tech.RULES["licon.1"] // 2 + tech.RULES["licon.8a"]
-    layout.add("poly.drawing", min(x0, x1) - HALF_GATE, y - half,
-               max(x0, x1) + HALF_GATE, y + half, net)
 
 
 # ----------------------------------------------------------------------------

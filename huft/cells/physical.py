@@ -2,10 +2,9 @@
 # physical.py  Tap, fill and decap cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import RAIL_Y, frame, rails, wells
-from huft.cells.inverters import HALF_GATE, N_WIDTH, P_WIDTH, poly_strap, stacked_cell
+from huft.cells.frame import HALF_GATE, RAIL_Y, frame, poly_strap, rails, stacked_cell, wells
 from huft.layout.shapes import CellLayout
-from huft.layout.transistor import contact_rows, gate_contact
+from huft.layout.transistor import gate_contact
 from huft.layout.wire import Path
 
 
@@ -68,7 +67,7 @@ def decap(sites):
                        transistor.x + HALF_GATE, n_y, "VPWR")
         poly_strap(layout, gates[0], gates[-1], n_y, "VPWR")
         tie_x = columns[1]
-        p_contacts = contact_rows(tech.P_ROW[1] - P_WIDTH, tech.P_ROW[1])
+        p_contacts = stack.p.transistors[0].contact_centres()
         gate_contact(layout, tie_x, n_y, "VPWR", name,
                      li_points=[(tie_x, n_y), (tie_x, p_contacts[0])])
 
@@ -78,7 +77,7 @@ def decap(sites):
                        transistor.x + HALF_GATE, transistor.gate_bottom, "VGND")
         poly_strap(layout, columns[0], gates[-1], p_y, "VGND")
         tie_x = columns[0]
-        n_contacts = contact_rows(tech.N_ROW[0], tech.N_ROW[0] + N_WIDTH)
+        n_contacts = stack.n.transistors[0].contact_centres()
         gate_contact(layout, tie_x, p_y, "VGND", name,
                      li_points=[(tie_x, p_y), (tie_x, n_contacts[-1])])
         return layout

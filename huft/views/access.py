@@ -6,7 +6,6 @@ mcon fits inside the pin's li1, and the met1 pad over that mcon keeps m1.2
 spacing from all met1 of the cell."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
