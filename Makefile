@@ -10,7 +10,7 @@ TIMES  := build/stage-times
 # runs a command and appends its name and seconds to $(TIMES)
 timed = $(2); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exit $$status
 
-.PHONY: all build gds lef views access test check clean
+.PHONY: all build gds lef views access rules test check clean
 
 all: views
 
@@ -43,6 +43,10 @@ views: build
 access: build
 	$(PY) -m huft.views.access build/lef/huft__*.lef
 
+# licon.9, which neither sign-off deck judges
+rules: build
+	$(PY) -m huft.rules build/gds/huft__*.gds
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -54,6 +58,7 @@ check:
 	@$(call timed,test,$(MAKE) --no-print-directory test)
 	@$(call timed,generate,$(MAKE) --no-print-directory build)
 	@$(call timed,access,$(MAKE) --no-print-directory access)
+	@$(call timed,rules,$(MAKE) --no-print-directory rules)
 	@$(call timed,signoff,signoff run signoff/huft.toml)
 
 clean:

@@ -34,12 +34,12 @@ the drawn checks of every listed cell.
        that crosses needs a free column.
      - blocks the release
      - The gate pitch widens to 0.68 there, or the contact moves to a free
-       column. ``huft__inv_2`` puts its input contact in the free column
-       beside its gates, and ``huft__buf_4`` steps its input-node branch
-       aside in the channel.
-     - ``test_wide_gate_keeps_contact_clear_of_branches``; drc on
-       ``huft__inv_2`` and ``huft__buf_4`` in the CI run; the multiplexers
-       and storage cells under ``plan:cell:`` rows
+       column. Since the template change the stack chooses among the
+       remedies of Section 3, T1.
+     - ``test_wide_gate_keeps_contact_clear_of_branches``,
+       ``test_contact_between_two_branches_gets_the_wide_pitch``; drc on
+       ``huft__inv_1``, ``huft__inv_2`` and ``huft__buf_4`` in the CI run;
+       the multiplexers and storage cells under ``plan:cell:`` rows
    * - R2
      - Junctions of two nets on adjacent channel tracks of one column are
        0.17 apart (ct.2 asks 0.19), their met1 pads 0.11 (m1.2 asks 0.14).
@@ -109,7 +109,7 @@ the drawn checks of every listed cell.
      - With 18 row cells an ordinary run judges 500 of 666 junctions.
      - note
      - Written down in the template document, Section 8.
-     - doc/template.rst; the nine cells of build step 1 give 171 junctions,
+     - doc/template.rst; the ten cells of the template give 210 junctions,
        all judged in the CI run
 
 2. Second review
@@ -154,14 +154,82 @@ simulation. Each is entered with what was done about it.
        ``tool:`` row.
      - ``plan:rule:select-arc-drivers``
 
-3. Checks that held
+3. Template change
+==================
+
+After the first cells the template was changed so that columns are placed
+by the rules and nwell and the implants share one edge. The change had its
+own design review, whose findings are below with what covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At the 0.42 pitch a gate contact is 0.04 from the li1 of a
+       neighbouring column, so one branch blocks it. ``huft__buf_4`` has no
+       legal place for A's contact with only the wide pitch and an own
+       column, and would be 7 sites wide.
+     - degrades a figure
+     - The stack checks each contact against both neighbouring columns and
+       takes the first fitting choice of gate line, supply column, jog, met1
+       join and wide pitch (template document, Section 4).
+     - ``test_inverter_contact_moves_to_the_supply_column``,
+       ``test_branches_jog_around_a_contact_between_them``,
+       ``test_branch_at_the_cell_side_moves_to_met1``,
+       ``test_contact_between_two_branches_gets_the_wide_pitch``;
+       ``test_cell_is_no_wider_than_the_kit_cell`` (``huft__buf_4`` 6 sites);
+       drc and lvs on ``huft__buf_4`` in the CI run
+   * - T2
+     - A tap nwell off the common edge leaves a notch or a tongue one site
+       wide between two logic cells.
+     - blocks the release
+     - The tap keeps nwell at the edge, and only its implants keep 0.38
+       clear of it.
+     - ``test_nwell_and_implants_meet_at_one_height``,
+       ``test_tap_implants_keep_clear_of_the_edge``; abutment with the tap in
+       every pair and flip in the CI run
+   * - T3
+     - licon.9 is judged by neither deck, so an edge at 2.30 with a contact
+       at 2.21 passes ``drc``.
+     - note
+     - The project measures every poly licon against psdm in every built
+       cell, and signoff/pending keeps a ``tool:`` row.
+     - ``huft.rules`` in ``make check``;
+       ``test_poly_licon_keeps_licon9_in_every_cell``,
+       ``test_licon_5nm_inside_limit_fails``; ``huft:drc:licon.9`` in
+       signoff/pending
+   * - T4
+     - A clock-path pfet_01v8 beside a pfet_01v8_hvt at 0.43 leaves 0.28
+       between gates where hvtp.3 and hvtp.4 ask 0.36, and neither deck
+       reports it.
+     - note
+     - 0.51 pitch or a diffusion break between flavours, and an own check
+       once such a pair is drawn.
+     - ``plan:check:hvtp-flavour-pitch``; no pfet_01v8 is drawn yet
+   * - T5
+     - Magic applies 0.05 from a diffusion contact to a gate inside
+       ``areaid.standardc``, and at 0.43 a stack of 13 to 17 shared gates is
+       a site wider than at 0.42.
+     - note
+     - Gate pitch 0.42, from licon.11a.
+     - ``test_columns_and_gates_of_a_shared_stack``; drc (KLayout licon.11a
+       and Magic) on every cell in the CI run
+
+4. Checks that held
 ===================
 
 The first review also worked the cases below and found no fault. The drawn
 template keeps each of them, and drc and abutment in the CI run judge them.
-The n row lies 1.155 from the nwell and the p row 0.805 inside it. Poly end
-caps meet the mirrored row's at exactly 0.21 (poly.2). Gate contacts are
-centred between 1.19 and 2.21, inside the band that licon.14 and licon.9
-allow (1.16 to 2.525), and the generator refuses a contact outside it. The
+The n row lies 1.78 from the nwell and the p row 0.18 inside it, at the
+edge of the template change. Poly end caps meet the mirrored row's at
+exactly 0.21 (poly.2). Gate contacts are centred between 1.16 and 2.47, the
+band that licon.14 and licon.9 allow at that edge, and the generator refuses
+a contact outside it. The
 kit's nfet_01v8 has no model below W = 0.42, and the transistor primitive
 refuses a narrower nfet.

@@ -61,18 +61,37 @@ leaves its room on the channel side.
      - 2.845 to 3.845
      - pfet diffusion, at most 1.00 a finger
 
-Gate contacts are centred on the tracks from 1.19 to 2.21. Below 1.19 the
-licon comes within 0.19 of the n row (licon.14). Above 2.21 the next track,
-2.55, puts the licon within 0.11 of psdm (licon.9).
+Gate contacts lie between y = 1.16 and 2.47. Below 1.16 the licon comes
+within 0.19 of the n row (licon.14), and above 2.47 within 0.11 of psdm
+(licon.9). A contact between two columns also keeps its li1 pad 0.17 from the
+li1 of both columns, which holds from y = 1.23 next to a 0.65 nfet and up to
+y = 2.505 next to a 1.00 pfet.
 
 3. Wells, implants and threshold adjust
 =======================================
 
-The edges below are the same in every cell but the tap cell, whose implants
-are given in Section 7. They were first drawn at one height of 2.04. psdm
-was then raised to 2.72 so that gate contacts on the track at 2.21 keep
-licon.9, and 2.72 is the lowest edge that still encloses the p row by 0.125
-(psdm.5a).
+nwell, hvtp and psdm lie above one height and nsdm below it, in every cell
+but the tap cell, whose implants are given in Section 7. The height is
+y = 2.665. The rules leave a window for it, given in the table below, and
+2.665 is its top, because a higher edge leaves more room for p-gate contacts
+under licon.9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 55
+
+   * - Bound
+     - Value
+     - Rule
+   * - lowest
+     - 2.405
+     - licon.9, 0.11 above a poly licon centred on the 2.21 track
+   * - highest
+     - 2.665
+     - difftap.8 and hvtp.4, 0.18 below the p row at 2.845 (psdm.5a alone
+       would allow 2.72)
+
+The layers are drawn as in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -82,64 +101,98 @@ licon.9, and 2.72 is the lowest edge that still encloses the p row by 0.125
      - y
      - x
    * - nwell
-     - 2.04 to 4.27
+     - 2.665 to 4.27
      - 0.19 beyond both sides, so that neighbours merge
    * - hvtp
-     - 2.04 to 4.08
+     - 2.665 to 4.08
      - the cell width
    * - nsdm
-     - -0.19 to 2.04
+     - -0.19 to 2.665
      - the cell width
    * - psdm
-     - 2.72 to 4.27
+     - 2.665 to 4.27
      - the cell width
 
-The n row lies 1.155 from the nwell (difftap.9 asks 0.34) and the p row
-0.805 inside it (difftap.8 asks 0.18).
+The n row lies 1.78 from the nwell (difftap.9 asks 0.34) and the p row 0.18
+inside it (difftap.8 asks 0.18).
+
+Neither deck that sign-off's ``drc`` runs judges licon.9. The KLayout deck
+does not code it, and Magic checks only 0.235 from a poly contact to p
+diffusion. ``make check`` therefore measures every poly licon against psdm in
+every built cell with ``huft.rules``, and signoff/pending keeps the row
+``huft:drc:licon.9`` for it.
 
 4. Columns and gates
 ====================
 
-Contact columns sit on the site boundaries, x = 0.46 i, and gates on the
-vertical tracks between them, x = 0.23 + 0.46 i. The first column of a cell
-is at x = 0.46. The table gives the distances that fix a cell's width.
+Contact columns and gates are placed by the rules, not on the site grid. The
+table gives the distances that fix a cell's width.
 
 .. list-table::
    :header-rows: 1
-   :widths: 55 15 30
+   :widths: 50 15 35
 
    * - Distance
      - Value
      - Rule
-   * - diffusion beyond a contact column
-     - 0.125
-     - licon 0.085 and licon.5a
-   * - diffusion to the cell side
-     - 0.135 or more
-     - half of difftap.3
-   * - poly to the cell side
-     - 0.105 or more
-     - half of poly.2
-   * - li1 to the cell side, rails aside
-     - 0.085 or more
-     - half of li.3
-   * - column gap across a diffusion break
-     - 0.92
-     - difftap.3 on the column grid
-   * - gate pitch with a contact on the gate line between two branches
+   * - first contact column from the cell side
+     - 0.26
+     - half of difftap.3, licon.5a and half a licon
+   * - gate pitch at a shared column
+     - 0.42
+     - poly.1a, licon.11a (0.05 inside ``areaid.standardc``) twice and a
+       licon
+   * - columns across a diffusion break
+     - 0.52
+     - difftap.3, with licon.5a and half a licon on both sides
+   * - wide gate pitch
      - 0.68
-     - li.3
+     - li.3 on both sides of a gate contact's li1 pad
+   * - poly, li1 and npc to the cell side
+     - 0.105, 0.085 and 0.135 or more
+     - half of poly.2, li.3 and npc.2
 
-A cell's width is its last column plus 0.125 plus 0.135, rounded up to whole
-sites. A one-finger inverter is 3 sites wide, and every further finger adds
-one site.
+A cell's width is its last column plus 0.26, rounded up to whole sites.
+Signal pins still lie on li1 track crossings (x = 0.23 + 0.46 i), so a
+column or contact off a track reaches its pin by a li1 jog of up to 0.23 in
+the channel.
 
-A gate contact is never placed on a gate line next to a column whose li1
-branch crosses the channel, because the two li1 shapes would be 0.06 apart
-where li.3 asks 0.17. The contact goes to a free column instead (the column
-position of a supply net, whose li1 does not enter the channel), with its
-poly pad joined to the gate by a strap 0.33 tall, or the branch steps aside
-in the channel, as the input node of ``huft__buf_4`` does.
+At the 0.42 pitch a gate contact on its gate is 0.04 from the li1 of either
+neighbouring column, so one li1 branch on either side is enough to break
+li.3. The stack places each gate contact that a cell asks for by the first
+of the choices below that fits. The first four cost no width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Choice
+     - Placement
+   * - gate line
+     - on the gate, where neither neighbouring column runs li1 into the
+       channel
+   * - supply column
+     - at the channel x of a column whose nets are supplies, whose li1 ends in
+       its row, joined to the gates by a poly strap 0.33 tall. The contact
+       moves in to 0.32 from the cell side, so that its npc keeps 0.135.
+   * - jog
+     - on the gate, with each neighbouring branch stepped 0.34 aside in the
+       channel around the contact
+   * - met1 join
+     - on the gate, with the neighbouring column's n and p contacts joined by
+       met1 instead of a li1 branch
+   * - wide pitch
+     - on the gate, after the gate takes the 0.68 pitch and the stack is
+       placed again
+
+The plan also lists a gate contact in a column of its own. It is not built,
+because an own column costs at least one gate pitch of 0.42 where the wide
+pitch costs 0.26.
+
+``huft__inv_1`` and ``huft__inv_2`` take their input contact at the supply
+column. In ``huft__buf_4`` the input node's first column lies at the cell side,
+where its branch can't step aside, so its n and p contacts are joined on met1
+and the input contact stays on its gate.
 
 5. Contacts
 ===========
@@ -196,51 +249,110 @@ from the gate and source-drain regions of its devices.
 
 ``huft__tap_1`` is one site wide. Its p tap (0.315 to 0.845) and n tap
 (3.235 to 3.765) lie inside their own rows, 0.17 wide at x = 0.23, each with
-one licon and li1 to its rail. Across the ground rail the tap keeps an nsdm
-band from -0.19 to 0.19, which meets the flipped row's nsdm. psdm covers the
-p tap from 0.19 to 0.97, nsdm covers the n tap from 3.11 to 3.89, and psdm
-runs from 3.89 to 4.27 across the power rail. nwell and hvtp are the same as
-in every other cell.
+one licon and li1 to its rail. nwell and hvtp start at 2.665, as in every
+other cell, because a tap nwell that started above or below the edge would
+leave a notch or a tongue one site wide between two logic cells (nwell.2a,
+nwell.1).
+
+The tap's implants are the one exception to the common edge. The taps need
+psdm over the p tap in the n row and nsdm over the n tap in the p row, the
+opposite of the logic cells on either side. Each tap implant therefore ends
+0.38 or more short of the edge, so that its corners keep psdm.1 and nsdm.1
+against the neighbours' implants. The table gives the tap's implants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Layer
+     - y
+     - Purpose
+   * - nsdm
+     - -0.19 to 0.19
+     - meets the flipped row's nsdm across the ground rail
+   * - psdm
+     - 0.19 to 0.97
+     - p tap, 1.695 below the edge
+   * - nsdm
+     - 3.11 to 3.89
+     - n tap, 0.445 above the edge
+   * - psdm
+     - 3.89 to 4.27
+     - meets the flipped row's psdm across the power rail
 
 8. Abutment
 ===========
 
 Sign-off places every pair of row cells side by side in every flip, up to
-500 junctions on an ordinary run and 5,000 with ``--release``. The nine cells
-of the first build step give 171 junctions in 17 rows, so an ordinary run
-judges all of them. With the 18 row cells of the first release there will be
-666 junctions, of which an ordinary run judges 500 and the release run all.
+500 junctions on an ordinary run and 5,000 with ``--release``. The ten cells
+of this template give 210 junctions in 19 rows (``signoff run
+signoff/huft.toml`` on this build), so an ordinary run judges all of them.
+With the 18 row cells of the first release there will be 666 junctions, of
+which an ordinary run judges 500 and the release run all.
 
 9. Cell sizes
 =============
 
-The cells of the first build step have the widths below, from the generator.
+The table below gives each cell's width beside the kit cell of the same
+function and drive. HUFT widths are the SIZE lines of the LEF that ``make``
+writes from this generator, and kit widths are the SIZE lines of the kit's
+sky130_fd_sc_hd LEF. The HUFT row is 1.5 times as tall as the kit's, so a
+cell of equal width has 1.5 times its area.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 26 10 10 34 10 10
 
    * - Cell
      - Sites
      - Width
+     - Kit cell
+     - Sites
+     - Area ratio
+   * - ``huft__inv_1``
+     - 3
+     - 1.38
+     - ``sky130_fd_sc_hd__inv_1``
+     - 3
+     - 1.5
    * - ``huft__inv_2``
-     - 4
-     - 1.84
+     - 3
+     - 1.38
+     - ``sky130_fd_sc_hd__inv_2``
+     - 3
+     - 1.5
    * - ``huft__buf_4``
-     - 7
-     - 3.22
+     - 6
+     - 2.76
+     - ``sky130_fd_sc_hd__buf_4``
+     - 6
+     - 1.5
    * - ``huft__tap_1``
      - 1
      - 0.46
+     - ``sky130_fd_sc_hd__tapvpwrvgnd_1``
+     - 1
+     - 1.5
    * - ``huft__fill_1``, ``_2``, ``_4``, ``_8``
      - 1, 2, 4, 8
      - 0.46 to 3.68
+     - ``sky130_fd_sc_hd__fill_1``, ``_2``, ``_4``, ``_8``
+     - 1, 2, 4, 8
+     - 1.5
    * - ``huft__decap_4``
      - 4
      - 1.84
+     - ``sky130_fd_sc_hd__decap_4``
+     - 4
+     - 1.5
    * - ``huft__decap_8``
      - 8
      - 3.68
+     - ``sky130_fd_sc_hd__decap_8``
+     - 8
+     - 1.5
 
-The decap cells use the logic gate length of 0.15, one finger a track, with
-the nfet gates tied to VPWR and the pfet gates to VGND.
+The decap cells use the logic gate length of 0.15 and as many fingers as fit
+at the 0.42 pitch (three in ``huft__decap_4`` and seven in
+``huft__decap_8``), with the nfet gates tied to VPWR and the pfet gates to
+VGND.

@@ -62,6 +62,8 @@ RULES = {
     "hvtp.4":     180,    # hvtp enclosure of p diff
     "nsdm.1":     380,
     "nsdm.2":     380,
+    "psdm.1":     380,
+    "psdm.2":     380,
     "nsd.5a":     125,    # implant enclosure of diff
     "poly.1a":    150,
     "poly.2":     210,
@@ -76,6 +78,7 @@ RULES = {
     "licon.8a":   80,     # poly enclosure of licon, one axis
     "licon.9":    110,    # poly licon spacing to psdm
     "licon.11":   55,     # diff licon spacing to gate
+    "licon.11a":  50,     # diff licon spacing to gate inside areaid.standardc
     "licon.14":   190,    # poly licon spacing to diff
     "licon.15":   100,    # npc enclosure of poly licon
     "npc.1":      270,
@@ -150,18 +153,29 @@ LI_RAIL_WIDTH = 170
 N_ROW = (235, 885)                     # nfet diffusion, one finger at most 0.65 um
 P_ROW = (2845, 3845)                   # pfet diffusion, one finger at most 1.00 um
 CHANNEL_TRACKS = (1190, 1530, 1870, 2210, 2550)
-GATE_CONTACT_Y = (1190, 1530, 1870, 2210)
 
-# well, implant and hvtp edges, the same in every cell
-NWELL_EDGE = 2040
-HVTP_EDGE = 2040
-NSDM_TOP = 2040
-PSDM_BOTTOM = 2720
+# nwell, hvtp and psdm lie above one height and nsdm below it, in every cell.
+# It sits as high as the p row allows (difftap.8, hvtp.4), which leaves the
+# most room for p-gate contacts under licon.9.
+EDGE = P_ROW[0] - RULES["difftap.8"]
 WELL_OVERHANG = 190                    # beyond the rail centre and the cell sides
+TAP_IMPLANT_CLEAR = RULES["nsdm.2"]    # tap implants keep this far from EDGE
 
-# contact columns sit on the site boundaries and gates on the vertical tracks
-FIRST_COLUMN = 460
-EDGE_CLEAR = {"diff": 135, "poly": 105, "li1": 85}
+# gate contacts: licon.14 from the n row, licon.9 from psdm
+CONTACT_BAND = (N_ROW[1] + RULES["licon.14"] + RULES["licon.1"] // 2,
+                EDGE - RULES["licon.9"] - RULES["licon.1"] // 2)
+
+# column placement by the rules
+HALF_LICON = RULES["licon.1"] // 2
+DIFF_BEYOND_COLUMN = HALF_LICON + RULES["licon.5a"]
+FIRST_COLUMN = DIFF_BEYOND_COLUMN + RULES["difftap.3"] // 2
+GATE_TO_COLUMN = GATE_LENGTH // 2 + RULES["licon.11a"] + HALF_LICON
+GATE_PITCH = 2 * GATE_TO_COLUMN
+WIDE_PITCH = 2 * (HALF_LICON + RULES["li.3"] + RULES["li.1"] // 2)
+BREAK_PITCH = 2 * DIFF_BEYOND_COLUMN + RULES["difftap.3"]
+EDGE_CLEAR = {"diff": RULES["difftap.3"] // 2, "poly": RULES["poly.2"] // 2,
+              "li1": RULES["li.3"] // 2, "met1": RULES["m1.2"] // 2,
+              "npc": RULES["npc.2"] // 2}
 
 # tap cell
 TAP_DIFF_WIDTH = 170

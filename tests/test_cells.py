@@ -52,11 +52,11 @@ def test_unknown_cell_fails(tmp_path, capsys):
 
 
 def test_antenna_areas_match_hand_calculation(tmp_path):
-    # gate: W x L over the fingers; drain: 0.31 um between two gates, times W
+    # gate: W x L over the fingers; drain: 0.27 um between two gates, times W
     assert build.main(["--out", str(tmp_path), "huft__inv_2", "huft__buf_4"]) == 0
     inv = json.loads((tmp_path / "huft__inv_2.json").read_text())["pins"]
     buf = json.loads((tmp_path / "huft__buf_4.json").read_text())["pins"]
     assert inv["A"]["gate_area"] == pytest.approx(2 * (0.65 + 1.00) * 0.15)
-    assert inv["Y"]["diff_area"] == pytest.approx(0.31 * (0.65 + 1.00))
+    assert inv["Y"]["diff_area"] == pytest.approx(0.27 * (0.65 + 1.00))
     assert buf["A"]["gate_area"] == pytest.approx((0.65 + 1.00) * 0.15)
-    assert buf["X"]["diff_area"] == pytest.approx(2 * 0.31 * (0.65 + 1.00))
+    assert buf["X"]["diff_area"] == pytest.approx(2 * 0.27 * (0.65 + 1.00))

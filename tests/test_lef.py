@@ -43,9 +43,9 @@ def test_inverter_abstract_has_kit_port_order_and_antenna(built, tmp_path):
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert "ANTENNAGATEAREA 0.4950 ;" in text
-    assert "ANTENNADIFFAREA 0.5115 ;" in text
+    assert "ANTENNADIFFAREA 0.4455 ;" in text
     macro = access.read_lef(tmp_path / "huft__inv_2.lef")["huft__inv_2"]
-    assert macro["size"] == (1840, 4080)
+    assert macro["size"] == (1380, 4080)
 
 
 def test_pins_differing_from_catalogue_are_an_error(built):

@@ -26,7 +26,8 @@ class Cell:
 
 
 CELLS = [
-    Cell("huft__inv_2",    "Y = !A", ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inv_2),
+    Cell("huft__inv_1",    "Y = !A", ("A",), ("Y",), 1, "logic", 3, "CORE", inverters.inverter(1)),
+    Cell("huft__inv_2",    "Y = !A", ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inverter(2)),
     Cell("huft__buf_4",    "X = A", ("A",), ("X",), 4, "logic", 1, "CORE", inverters.buf_4),
     Cell("huft__tap_1",    "", (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,
          supplies=("VGND", "VPWR")),

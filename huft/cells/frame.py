@@ -36,11 +36,11 @@ def wells(layout, implants=True):
     width = layout.width
     over = tech.WELL_OVERHANG
     top = tech.ROW_HEIGHT + over
-    layout.add("nwell.drawing", -over, tech.NWELL_EDGE, width + over, top)
-    layout.add("hvtp.drawing", 0, tech.HVTP_EDGE, width, tech.ROW_HEIGHT)
+    layout.add("nwell.drawing", -over, tech.EDGE, width + over, top)
+    layout.add("hvtp.drawing", 0, tech.EDGE, width, tech.ROW_HEIGHT)
     if implants:
-        layout.add("nsdm.drawing", 0, -over, width, tech.NSDM_TOP)
-        layout.add("psdm.drawing", 0, tech.PSDM_BOTTOM, width, top)
+        layout.add("nsdm.drawing", 0, -over, width, tech.EDGE)
+        layout.add("psdm.drawing", 0, tech.EDGE, width, top)
     layout.add("areaid.standardc", 0, 0, width, tech.ROW_HEIGHT)
 
 
@@ -68,13 +68,6 @@ def to_rail(layout, transistor, x, net):
     rows = transistor.contact_centres()
     end = rows[0] if transistor.kind == "n" else rows[-1]
     Path("li1", [(x, RAIL_Y[net]), (x, end)], net=net, cell=layout.name).draw(layout)
-
-
-def poly_strap(layout, x0, x1, y, net):
-    """Poly joining gates at height y, as tall as a contact's poly pad."""
-    half = tech.RULES["licon.1"] // 2 + tech.RULES["licon.8a"]
-    layout.add("poly.drawing", min(x0, x1) - HALF_GATE, y - half,
-               max(x0, x1) + HALF_GATE, y + half, net)
 
 
 def signal_pin(layout, net, x, y):
@@ -105,9 +98,9 @@ def supply_columns(layout, stack):
                     done.add(x)
 
 
-def stacked_cell(name, n_sequence, p_sequence):
+def stacked_cell(name, n_sequence, p_sequence, contacts=()):
     """A framed cell holding a stack of unit fingers, supply columns tied to rails."""
-    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH)
+    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH, contacts=contacts)
     layout = CellLayout(name, stack.width)
     frame(layout)
     stack.draw(layout)

@@ -2,58 +2,61 @@
 # inverters.py  Inverter and buffer cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import poly_strap, signal_pin, stacked_cell
-from huft.layout.transistor import gate_contact
+from huft.cells.frame import signal_pin, stacked_cell
+from huft.layout.stack import HALF_LI, PAD_LI, Contact
 from huft.layout.wire import Path
 
+TRACK = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
 
-def column_link(layout, stack, x, net, jog=None):
-    """li1 across the channel from a column's n contacts to its p contacts.
 
-    jog = (x, low, high) moves the middle of the branch to another centre
-    line between heights low and high.
+def nearest_track_x(x):
+    index = round((x - tech.COLUMN_OFFSET) / tech.COLUMN_PITCH)
+    return tech.column_x(index)
+
+
+def pin_run(layout, site, low, high):
+    """li1 from a gate contact to the nearest vertical track, run from low to high.
+
+    The link is as tall as the contact's li1 pad, so that the pad and the run
+    leave no notch between them.
     """
-    n = next(t for t in stack.n.transistors if x in (t.left_column, t.right_column))
-    p = next(t for t in stack.p.transistors if x in (t.left_column, t.right_column))
-    bottom, top = n.contact_centres()[-1], p.contact_centres()[0]
-    if jog is None:
-        points = [(x, bottom), (x, top)]
-    else:
-        jog_x, low, high = jog
-        points = [(x, bottom), (x, low), (jog_x, low), (jog_x, high), (x, high), (x, top)]
-    return Path("li1", points, net=net, cell=layout.name)
+    track_x = nearest_track_x(site.x)
+    left, right = sorted((site.x, track_x))
+    layout.add("li1.drawing", left - HALF_LI, site.y - PAD_LI[1], right + HALF_LI,
+               site.y + PAD_LI[1], site.net)
+    Path("li1", [(track_x, low), (track_x, high)], net=site.net, cell=layout.name).draw(layout)
+    return track_x
+
+
+def output_branch(layout, stack, x, net):
+    """Output column across the channel, widened over its nearest track."""
+    stack.branch_path(net, x).draw(layout)
+    track_x = nearest_track_x(x)
+    Path("li1", [(track_x, TRACK["t2"]), (track_x, TRACK["t4"])], net=net,
+         cell=layout.name).draw(layout)
+    return track_x
 
 
 # ----------------------------------------------------------------------------
-# huft__inv_2
+# huft__inv_1, huft__inv_2
 # ----------------------------------------------------------------------------
-def inv_2(name="huft__inv_2"):
-    layout, stack = stacked_cell(name, ["VGND", "A", "Y", "A", "VGND"],
-                                 ["VPWR", "A", "Y", "A", "VPWR"])
-    gate_b = stack.n.gate_positions[-1]
-    out_x = stack.n.column(1)
+def inverter(fingers):
+    def build(name=f"huft__inv_{fingers}"):
+        n_sequence, p_sequence = ["VGND"], ["VPWR"]
+        for index in range(fingers):
+            n_sequence += ["A", "Y" if index % 2 == 0 else "VGND"]
+            p_sequence += ["A", "Y" if index % 2 == 0 else "VPWR"]
+        layout, stack = stacked_cell(name, n_sequence, p_sequence,
+                                     contacts=[Contact("A", TRACK["t3"])])
+        out_x = output_branch(layout, stack, stack.n.column(1), "Y")
 
-    # output branch, widened over the next track for pin access
-    column_link(layout, stack, out_x, "Y").draw(layout)
-    pin_x = tech.column_x(2)
-    half_li = tech.RULES["li.1"] // 2
-    left, right = out_x - half_li, pin_x + half_li
-    bottom = tech.CHANNEL_TRACKS[0] - half_li + (right - left) // 2
-    top = tech.CHANNEL_TRACKS[-1] + half_li - (right - left) // 2
-    Path("li1", [((left + right) // 2, bottom), ((left + right) // 2, top)],
-         right - left, net="Y", cell=name).draw(layout)
+        site = stack.sites["A"]
+        pin_x = pin_run(layout, site, TRACK["t3"], TRACK["t4"])
 
-    # input contact in the free column left of the gates
-    contact_x = stack.n.column(0)
-    y = tech.GATE_CONTACT_Y[2]
-    poly_strap(layout, contact_x, gate_b, y, "A")
-    gate_contact(layout, contact_x, y, "A", name,
-                 li_points=[(contact_x, y), (tech.column_x(0), y),
-                            (tech.column_x(0), tech.CHANNEL_TRACKS[3])])
-
-    signal_pin(layout, "A", tech.column_x(0), y)
-    signal_pin(layout, "Y", pin_x, tech.CHANNEL_TRACKS[2])
-    return layout
+        signal_pin(layout, "A", pin_x, TRACK["t3"])
+        signal_pin(layout, "Y", out_x, TRACK["t3"])
+        return layout
+    return build
 
 
 # ----------------------------------------------------------------------------
@@ -62,40 +65,33 @@ def inv_2(name="huft__inv_2"):
 def buf_4(name="huft__buf_4"):
     n_sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
     p_sequence = [net if net != "VGND" else "VPWR" for net in n_sequence]
-    layout, stack = stacked_cell(name, n_sequence, p_sequence)
-    gates = stack.n.gate_positions
+    layout, stack = stacked_cell(name, n_sequence, p_sequence,
+                                 contacts=[Contact("A", TRACK["t3"]), Contact("n1", TRACK["t2"])])
     columns = stack.n.column_positions
-    track = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
 
-    # input gate contact on its own line; the n1 branch steps left around it
-    a_x = gates[0]
-    pad = gate_contact(layout, a_x, track["t3"], "A", name,
-                       li_points=[(a_x, track["t3"]), (a_x, track["t4"])])
-    pad_x0, pad_y0, _, pad_y1 = _bounds(pad.rects())
-    clear = tech.RULES["li.3"] + tech.RULES["li.1"] // 2
-    column_link(layout, stack, columns[0], "n1",
-                jog=(pad_x0 - clear, pad_y0 - clear, pad_y1 + clear)).draw(layout)
-
-    # output stage gates joined by poly, contact in the ground column between them
-    n1_x = columns[3]
-    poly_strap(layout, gates[1], gates[-1], track["t2"], "n1")
-    gate_contact(layout, n1_x, track["t2"], "n1", name,
-                 li_points=[(n1_x, track["t2"]), (n1_x, track["t1"])],
-                 vias=[("mcon", n1_x, track["t1"])])
-    trunk = Path("met1", [(columns[0], track["t1"]), (n1_x, track["t1"])], net="n1", cell=name)
-    trunk.via("mcon", columns[0], track["t1"]).via("mcon", n1_x, track["t1"]).draw(layout)
+    # input node: a met1 join where its branch would block the input contact
+    n1_x = columns[0]
+    start = (n1_x, TRACK["t1"])
+    if "n1" in stack.met1:
+        stack.met1_join(layout, "n1", n1_x)
+    else:
+        stack.branch_path("n1", n1_x).draw(layout)
+    site = stack.sites["n1"]
+    Path("li1", [(site.x, site.y), (site.x, TRACK["t1"])], net="n1", cell=name).draw(layout)
+    trunk = Path("met1", [start, (site.x, TRACK["t1"])], net="n1", cell=name)
+    if "n1" not in stack.met1:
+        trunk.via("mcon", *start)
+    trunk.via("mcon", site.x, TRACK["t1"]).draw(layout)
 
     # outputs joined on li1 below the p row
     for x in (columns[2], columns[4]):
-        column_link(layout, stack, x, "X").draw(layout)
-    Path("li1", [(columns[2], track["t4"]), (columns[4], track["t4"])], net="X",
+        stack.branch_path("X", x).draw(layout)
+    Path("li1", [(columns[2], TRACK["t4"]), (columns[4], TRACK["t4"])], net="X",
          cell=name).draw(layout)
 
-    signal_pin(layout, "A", a_x, track["t3"])
-    signal_pin(layout, "X", tech.column_x(3), track["t4"])
+    site = stack.sites["A"]
+    pin_x = pin_run(layout, site, TRACK["t3"], TRACK["t4"])
+
+    signal_pin(layout, "A", pin_x, TRACK["t3"])
+    signal_pin(layout, "X", nearest_track_x(columns[2]), TRACK["t4"])
     return layout
-
-
-def _bounds(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))

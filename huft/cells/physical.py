@@ -2,9 +2,9 @@
 # physical.py  Tap, fill and decap cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import HALF_GATE, RAIL_Y, frame, poly_strap, rails, stacked_cell, wells
+from huft.cells.frame import RAIL_Y, frame, rails, stacked_cell, wells
 from huft.layout.shapes import CellLayout
-from huft.layout.transistor import gate_contact
+from huft.layout.stack import Contact
 from huft.layout.wire import Path
 
 
@@ -50,36 +50,16 @@ def fill(sites):
 # huft__decap_N
 # ----------------------------------------------------------------------------
 def decap(sites):
-    """nfets gated by VPWR and pfets gated by VGND, one finger a track."""
+    """nfets gated by VPWR and pfets gated by VGND, as many fingers as fit."""
 
     def build(name=f"huft__decap_{sites}"):
-        fingers = sites - 2
+        room = sites * tech.SITE_WIDTH - 2 * tech.FIRST_COLUMN
+        fingers = room // tech.GATE_PITCH
         n_sequence = ["VGND"] + ["VPWR", "VGND"] * fingers
         p_sequence = ["VPWR"] + ["VGND", "VPWR"] * fingers
-        layout, stack = stacked_cell(name, n_sequence, p_sequence)
-        gates = stack.n.gate_positions
-        columns = stack.n.column_positions
-        n_y, p_y = tech.GATE_CONTACT_Y[1], tech.GATE_CONTACT_Y[3]
-
-        # n gates up to a strap tied to a VPWR branch from the p row
-        for transistor in stack.n.transistors:
-            layout.add("poly.drawing", transistor.x - HALF_GATE, transistor.gate_top,
-                       transistor.x + HALF_GATE, n_y, "VPWR")
-        poly_strap(layout, gates[0], gates[-1], n_y, "VPWR")
-        tie_x = columns[1]
-        p_contacts = stack.p.transistors[0].contact_centres()
-        gate_contact(layout, tie_x, n_y, "VPWR", name,
-                     li_points=[(tie_x, n_y), (tie_x, p_contacts[0])])
-
-        # p gates down to a strap tied to a VGND branch from the n row
-        for transistor in stack.p.transistors:
-            layout.add("poly.drawing", transistor.x - HALF_GATE, p_y,
-                       transistor.x + HALF_GATE, transistor.gate_bottom, "VGND")
-        poly_strap(layout, columns[0], gates[-1], p_y, "VGND")
-        tie_x = columns[0]
-        n_contacts = stack.n.transistors[0].contact_centres()
-        gate_contact(layout, tie_x, p_y, "VGND", name,
-                     li_points=[(tie_x, p_y), (tie_x, n_contacts[-1])])
+        contacts = [Contact("VPWR", tech.CHANNEL_TRACKS[1], tie="p"),
+                    Contact("VGND", tech.CHANNEL_TRACKS[3], tie="n")]
+        layout, _ = stacked_cell(name, n_sequence, p_sequence, contacts=contacts)
         return layout
 
     return build

@@ -1,22 +1,64 @@
 # ----------------------------------------------------------------------------
 # stack.py  Gates and transistors placed side by side along a row
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from huft import tech
 from huft.layout.shapes import LayoutError
-from huft.layout.transistor import DIFF_BEYOND_COLUMN, Transistor
+from huft.layout.transistor import DIFF_BEYOND_COLUMN, Transistor, gate_contact
+from huft.layout.wire import Path
 
 BREAK = "|"
-PITCH = tech.COLUMN_PITCH
-WIDE_PITCH = 680                       # gate contact between two li1 branches
-BREAK_PITCH = 2 * tech.COLUMN_PITCH    # keeps difftap.3 and the column grid
+SUPPLIES = ("VGND", "VPWR")
+HALF_GATE = tech.GATE_LENGTH // 2
+HALF_LI = tech.RULES["li.1"] // 2
+
+# gate contact pads, half sizes across and along the gate line
+PAD_LI = (tech.HALF_LICON, tech.HALF_LICON + tech.RULES["li.5"])
+PAD_POLY = (tech.HALF_LICON + tech.RULES["licon.8"], tech.HALF_LICON + tech.RULES["licon.8a"])
+PAD_NPC = tech.HALF_LICON + tech.RULES["licon.15"]
+JOG_CLEAR = tech.RULES["li.3"] + HALF_LI
+
+REMEDIES = ("gate-line", "supply-column", "jog", "met1-join", "wide-pitch")
 
 
+@dataclass(frozen=True)
+class Contact:
+    """A gate contact asked for by a cell.
+
+    tie names the row (n or p) whose diffusion in the contact's column the
+    pad joins on li1, as a decap's gate joins the opposite rail.
+    """
+    net: str
+    y: int
+    tie: str = None
+
+
+@dataclass(frozen=True)
+class Site:
+    net: str
+    remedy: str
+    x: int
+    y: int
+    tie: str
+    strap: tuple
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+# ----------------------------------------------------------------------------
+# One row
+# ----------------------------------------------------------------------------
 class Row:
     """Columns and gates of one row from a sequence [diff, gate, diff, ...].
 
-    A BREAK between two diffusion nets starts a new diffusion. Gates listed
-    in wide get the wide pitch, which leaves a contact on the gate line
-    li.3 clear of the branches on both sides.
+    Gates sharing a column sit one gate pitch apart, a BREAK between two
+    diffusion nets puts their columns one break pitch apart, and gates
+    listed in wide get the wide pitch.
     """
 
     def __init__(self, cell, kind, sequence, widths, first=tech.FIRST_COLUMN, wide=(),
@@ -25,6 +67,9 @@ class Row:
         self.kind = kind
         self.columns = []
         self.gates = []
+        if first < tech.FIRST_COLUMN:
+            raise LayoutError(f"{cell}: first contact column at {first} nm lies closer than "
+                              f"{tech.FIRST_COLUMN} nm to the cell side")
         tokens = list(sequence)
         if not tokens or tokens[0] == BREAK or tokens[-1] == BREAK:
             raise LayoutError(f"{cell}: {kind} row sequence must start and end with "
@@ -38,23 +83,25 @@ class Row:
 
         x = first
         gate_index = 0
+        pending = None
         for what, net in self._walk(tokens):
             if what == "diff":
                 self.columns.append((x, net))
+                if pending is not None:
+                    pending.append(net)
+                    self.gates.append(pending)
+                    pending = None
             elif what == "break":
-                x += BREAK_PITCH
+                x += tech.BREAK_PITCH
             else:
-                pitch = WIDE_PITCH if gate_index in wide else PITCH
-                left_net = self.columns[-1][1]
-                self.gates.append([x + pitch // 2, net, widths[gate_index], left_net, None])
+                pitch = tech.WIDE_PITCH if gate_index in wide else tech.GATE_PITCH
+                left_x, left_net = self.columns[-1]
+                pending = [x + pitch // 2, net, widths[gate_index], (left_x, x + pitch), left_net]
                 x += pitch
                 gate_index += 1
-        for gate in self.gates:
-            right = [n for cx, n in self.columns if cx > gate[0]]
-            gate[4] = right[0]
         self.transistors = [
-            Transistor(cell, kind, width, gx, (left, net, right), flavour=flavour)
-            for gx, net, width, left, right in self.gates]
+            Transistor(cell, kind, width, gx, (left, net, right), flavour=flavour, columns=columns)
+            for gx, net, width, columns, left, right in self.gates]
 
     def _walk(self, tokens):
         expect_diff = True
@@ -65,10 +112,7 @@ class Row:
                 yield ("break", None)
                 expect_diff = True
                 continue
-            if expect_diff:
-                yield ("diff", token)
-            else:
-                yield ("gate", token)
+            yield ("diff" if expect_diff else "gate", token)
             expect_diff = not expect_diff
         if expect_diff:
             raise LayoutError(f"{self.cell}: {self.kind} row sequence ends on a gate")
@@ -94,14 +138,39 @@ class Row:
         return self
 
 
+# ----------------------------------------------------------------------------
+# n and p rows with their gate contacts
+# ----------------------------------------------------------------------------
 class Stack:
-    """An n row and a p row placed under one another, gates joined by poly."""
+    """An n row over a p row, gates of one net joined by poly.
 
-    def __init__(self, cell, n_sequence, p_sequence, n_width, p_width, wide=(),
-                 p_flavour="hvt"):
+    Each Contact asked for is placed by the narrowest remedy that keeps li.3
+    to the neighbouring li1 and poly.2 to the neighbouring gates. Remedies
+    that cost no width are tried first, in the order of REMEDIES. Where none
+    fits, a gate of the net takes the wide pitch and the whole stack is
+    placed again.
+    """
+
+    def __init__(self, cell, n_sequence, p_sequence, n_width, p_width, contacts=(),
+                 wide=(), p_flavour="hvt"):
         self.cell = cell
-        self.n = Row(cell, "n", n_sequence, n_width, wide=wide)
-        self.p = Row(cell, "p", p_sequence, p_width, wide=wide, flavour=p_flavour)
+        self.requests = list(contacts)
+        nets = [request.net for request in self.requests]
+        if len(set(nets)) != len(nets):
+            raise LayoutError(f"{cell}: a gate contact is asked twice for one net")
+        wide = set(wide)
+        while True:
+            self.n = Row(cell, "n", n_sequence, n_width, wide=wide)
+            self.p = Row(cell, "p", p_sequence, p_width, wide=wide, flavour=p_flavour)
+            self.wide = frozenset(wide)
+            failed = self._plan()
+            if failed is None:
+                break
+            gate = self._next_wide(failed.net, wide)
+            if gate is None:
+                raise LayoutError(f"{cell}: no place in the channel for the gate contact "
+                                  f"of {failed.net} at y = {failed.y} nm")
+            wide.add(gate)
 
     @property
     def width(self):
@@ -110,17 +179,298 @@ class Stack:
         sites = -(-need // tech.SITE_WIDTH)
         return sites * tech.SITE_WIDTH
 
-    def draw(self, layout, split=()):
+    def _next_wide(self, net, wide):
+        for row in (self.n, self.p):
+            for index, gate in enumerate(row.gates):
+                if gate[1] == net and index not in wide:
+                    return index
+        return None
+
+    # ------------------------------------------------------------------------
+    # Occupancy
+    # ------------------------------------------------------------------------
+    def _by_x(self, what):
+        found = {}
+        for row in (self.n, self.p):
+            items = row.columns if what == "columns" else [(g[0], g[1]) for g in row.gates]
+            for x, net in items:
+                found.setdefault(x, {})[row.kind] = net
+        return found
+
+    def _transistor_at(self, row, x):
+        for transistor in row.transistors:
+            if x in transistor.columns:
+                return transistor
+        return None
+
+    def _strips(self):
+        """li1 over every contact column, as (net, rect)."""
+        found = []
+        for row in (self.n, self.p):
+            done = set()
+            for transistor in row.transistors:
+                for x, net in zip(transistor.columns, (transistor.source, transistor.drain)):
+                    if x in done:
+                        continue
+                    done.add(x)
+                    found += [(net, rect) for rect in transistor.strip_rects(x, net)]
+        return found
+
+    def strip_end(self, kind, x):
+        """Channel-side end of the li1 over a column, in row kind."""
+        row = self.n if kind == "n" else self.p
+        transistor = self._transistor_at(row, x)
+        net = dict(row.columns)[x]
+        rects = transistor.strip_rects(x, net)
+        return max(r[3] for r in rects) if kind == "n" else min(r[1] for r in rects)
+
+    def inner_contact(self, kind, x):
+        """Centre of the contact nearest the channel in a column."""
+        row = self.n if kind == "n" else self.p
+        centres = self._transistor_at(row, x).contact_centres()
+        return centres[-1] if kind == "n" else centres[0]
+
+    def branch_path(self, net, x):
+        """li1 across the channel from a column's n contacts to its p contacts."""
+        bottom, top = self.inner_contact("n", x), self.inner_contact("p", x)
+        jog = self.jogs.get((net, x))
+        if jog is None:
+            points = [(x, bottom), (x, top)]
+        else:
+            jog_x, low, high = jog
+            points = [(x, bottom), (x, low), (jog_x, low), (jog_x, high), (x, high), (x, top)]
+        return Path("li1", points, net=net, cell=self.cell)
+
+    def _branches(self):
+        """li1 that each signal column is expected to run into the channel."""
+        found = []
+        for x, nets in sorted(self._by_x("columns").items()):
+            for net in sorted(set(nets.values())):
+                if net in SUPPLIES or net in self.met1:
+                    continue
+                if nets.get("n") == net and nets.get("p") == net:
+                    rects = self.branch_path(net, x).rects()
+                else:
+                    low = self.strip_end("n", x) if nets.get("n") == net else tech.N_ROW[1]
+                    high = self.strip_end("p", x) if nets.get("p") == net else tech.P_ROW[0]
+                    rects = [(x - HALF_LI, low, x + HALF_LI, high)]
+                found += [(net, rect, x) for rect in rects]
+        return found
+
+    def _li1(self):
+        shapes = [(net, rect, None) for net, rect in self._strips()] + self._branches()
+        for site in self.sites.values():
+            shapes += [(site.net, rect, None) for rect in self._pad_li1(site.x, site.y, site.tie)]
+        return shapes
+
+    def _poly(self):
+        shapes = []
+        heights = {request.net: request.y for request in self.requests}
+        for x, nets in sorted(self._by_x("gates").items()):
+            n_gate = self._gate_transistor(self.n, x)
+            p_gate = self._gate_transistor(self.p, x)
+            if n_gate and p_gate and n_gate.gate == p_gate.gate:
+                shapes.append((n_gate.gate, (x - HALF_GATE, n_gate.gate_bottom,
+                                             x + HALF_GATE, p_gate.gate_top)))
+                continue
+            for transistor in (n_gate, p_gate):
+                if transistor is None:
+                    continue
+                low, high = transistor.gate_bottom, transistor.gate_top
+                y = heights.get(transistor.gate)
+                if y is not None and transistor.kind == "n":
+                    high = max(high, y + PAD_POLY[1])
+                elif y is not None:
+                    low = min(low, y - PAD_POLY[1])
+                shapes.append((transistor.gate, (x - HALF_GATE, low, x + HALF_GATE, high)))
+        for site in self.sites.values():
+            shapes += [(site.net, rect) for rect in self._pad_poly(site.x, site.y, site.strap)]
+        return shapes
+
+    def _gate_transistor(self, row, x):
+        for transistor in row.transistors:
+            if transistor.x == x:
+                return transistor
+        return None
+
+    # ------------------------------------------------------------------------
+    # Candidate pads
+    # ------------------------------------------------------------------------
+    def _pad_li1(self, x, y, tie):
+        rects = [(x - PAD_LI[0], y - PAD_LI[1], x + PAD_LI[0], y + PAD_LI[1])]
+        if tie == "n":
+            rects.append((x - HALF_LI, tech.N_ROW[1], x + HALF_LI, y))
+        elif tie == "p":
+            rects.append((x - HALF_LI, y, x + HALF_LI, tech.P_ROW[0]))
+        return rects
+
+    def _pad_poly(self, x, y, strap):
+        rects = [(x - PAD_POLY[0], y - PAD_POLY[1], x + PAD_POLY[0], y + PAD_POLY[1])]
+        if strap:
+            rects.append((strap[0] - HALF_GATE, y - PAD_POLY[1], strap[1] + HALF_GATE,
+                          y + PAD_POLY[1]))
+        return rects
+
+    def _strap(self, net, x):
+        gates = [gx for gx, nets in self._by_x("gates").items() if net in nets.values()]
+        low, high = min(gates + [x]), max(gates + [x])
+        return (low, high) if high > low or x not in gates else ()
+
+    def _li1_conflicts(self, net, rects, shapes):
+        return [shape for shape in shapes if shape[0] != net
+                and any(_gap(rect, shape[1]) < tech.RULES["li.3"] for rect in rects)]
+
+    def _inside(self, x):
+        """A contact x moved in from the cell sides far enough for its npc."""
+        low = tech.EDGE_CLEAR["npc"] + PAD_NPC
+        return min(max(x, low), self.width - low)
+
+    def _fits(self, net, x, y, tie, li1):
+        """li1 shapes of other nets that a pad at (x, y) comes too near, or None
+        where the pad breaks a rule that no move of li1 can mend."""
+        width = self.width
+        npc = (x - PAD_NPC, y - PAD_NPC, x + PAD_NPC, y + PAD_NPC)
+        for site in self.sites.values():
+            other = (site.x - PAD_NPC, site.y - PAD_NPC, site.x + PAD_NPC, site.y + PAD_NPC)
+            if 0 < _gap(npc, other) < tech.RULES["npc.2"]:
+                return None
+        strap = self._strap(net, x)
+        poly = self._pad_poly(x, y, strap)
+        if (min(r[0] for r in poly) < tech.EDGE_CLEAR["poly"]
+                or max(r[2] for r in poly) > width - tech.EDGE_CLEAR["poly"]):
+            return None
+        if x - PAD_LI[0] < tech.EDGE_CLEAR["li1"] or x + PAD_LI[0] > width - tech.EDGE_CLEAR["li1"]:
+            return None
+        for other, rect in self._poly():
+            if other != net and any(_gap(mine, rect) < tech.RULES["poly.2"] for mine in poly):
+                return None
+        return self._li1_conflicts(net, self._pad_li1(x, y, tie), li1)
+
+    # ------------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------------
+    def _plan(self):
+        self.sites = {}
+        self.jogs = {}
+        self.met1 = set()
+        for request in self.requests:
+            site = self._place(request)
+            if site is None:
+                return request
+            self.sites[request.net] = site
+        return None
+
+    def _place(self, request):
+        net, y, tie = request.net, request.y, request.tie
+        low, high = tech.CONTACT_BAND
+        if not low <= y <= high:
+            raise LayoutError(f"{self.cell}: gate contact of {net} at y = {y} nm lies outside "
+                              f"the channel band {low} to {high} nm")
+        gates = sorted(x for x, nets in self._by_x("gates").items() if net in nets.values())
+        if not gates:
+            raise LayoutError(f"{self.cell}: no gate of {net} for its contact")
+        columns = self._by_x("columns")
+        li1 = self._li1()
+
+        def site(remedy, x):
+            if remedy == "gate-line" and any(
+                    index in self.wide for row in (self.n, self.p)
+                    for index, gate in enumerate(row.gates) if gate[0] == x):
+                remedy = "wide-pitch"
+            return Site(net, remedy, x, y, tie, self._strap(net, x))
+
+        # a gate line with clear neighbours
+        lines = [] if tie else gates
+        for x in lines:
+            if x == self._inside(x) and self._fits(net, x, y, tie, li1) == []:
+                return site("gate-line", x)
+
+        # the channel x of a column whose li1 stays in its rows
+        for x, nets in sorted(columns.items()):
+            if any(other not in SUPPLIES for other in nets.values()):
+                continue
+            if tie and nets.get(tie) != net:
+                continue
+            if min(abs(x - gate) for gate in gates) > tech.WIDE_PITCH // 2:
+                continue
+            x = self._inside(x)
+            if self._fits(net, x, y, tie, li1) == []:
+                return site("supply-column", x)
+
+        # branches jogged around the pad, then branches moved to met1
+        for remedy in ("jog", "met1-join"):
+            for x in lines:
+                if x != self._inside(x):
+                    continue
+                conflicts = self._fits(net, x, y, tie, li1)
+                if not conflicts or any(shape[2] is None for shape in conflicts):
+                    continue
+                moved = sorted({(shape[0], shape[2]) for shape in conflicts})
+                if remedy == "jog" and self._try_jogs(net, x, y, moved):
+                    return site("jog", x)
+                if remedy == "met1-join" and self._try_met1(net, x, y, moved, columns):
+                    return site("met1-join", x)
+        return None
+
+    def _try_jogs(self, net, x, y, moved):
+        jogs = dict(self.jogs)
+        for branch_net, branch_x in moved:
+            side = -1 if branch_x < x else 1
+            jog_x = x + side * (PAD_LI[0] + JOG_CLEAR)
+            jogs[(branch_net, branch_x)] = (jog_x, y - PAD_LI[1] - JOG_CLEAR,
+                                            y + PAD_LI[1] + JOG_CLEAR)
+        saved, self.jogs = self.jogs, jogs
+        li1 = self._li1() + [(net, rect, None) for rect in self._pad_li1(x, y, None)]
+        for branch_net, branch_x in moved:
+            jog_x, low, high = jogs[(branch_net, branch_x)]
+            if (low < self.strip_end("n", branch_x) + HALF_LI
+                    or high > self.strip_end("p", branch_x) - HALF_LI
+                    or jog_x - HALF_LI < tech.EDGE_CLEAR["li1"]
+                    or jog_x + HALF_LI > self.width - tech.EDGE_CLEAR["li1"]):
+                self.jogs = saved
+                return False
+            rects = self.branch_path(branch_net, branch_x).rects()
+            if self._li1_conflicts(branch_net, rects, li1):
+                self.jogs = saved
+                return False
+        return True
+
+    def _try_met1(self, net, x, y, moved, columns):
+        for branch_net, branch_x in moved:
+            nets = columns[branch_x]
+            if nets.get("n") != branch_net or nets.get("p") != branch_net:
+                return False
+        saved = set(self.met1)
+        self.met1 |= {branch_net for branch_net, _ in moved}
+        if self._fits(net, x, y, None, self._li1()) == []:
+            return True
+        self.met1 = saved
+        return False
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+    def draw(self, layout):
         if layout.width < self.width:
             raise LayoutError(f"{self.cell}: stack needs {self.width} nm, cell is "
                               f"{layout.width} nm")
         self.n.draw(layout)
         self.p.draw(layout)
-        half = tech.GATE_LENGTH // 2
-        p_gates = {t.x: t for t in self.p.transistors}
-        for n in self.n.transistors:
-            p = p_gates.get(n.x)
-            if p is None or p.gate != n.gate or n.x in split:
-                continue
-            layout.add("poly.drawing", n.x - half, n.gate_top, n.x + half, p.gate_bottom, n.gate)
+        for net, rect in self._poly():
+            layout.add("poly.drawing", *rect, net)
+        for site in self.sites.values():
+            gate_contact(layout, site.x, site.y, site.net, self.cell)
+            if site.tie:
+                row = self.n if site.tie == "n" else self.p
+                column = min(row.column_positions, key=lambda x: abs(x - site.x))
+                end = self.inner_contact(site.tie, column)
+                Path("li1", [(site.x, site.y), (site.x, end)], net=site.net,
+                     cell=self.cell).draw(layout)
         return self
+
+    def met1_join(self, layout, net, x):
+        """met1 from a column's innermost n contact to its innermost p contact."""
+        bottom, top = self.inner_contact("n", x), self.inner_contact("p", x)
+        path = Path("met1", [(x, bottom), (x, top)], net=net, cell=self.cell)
+        path.via("mcon", x, bottom).via("mcon", x, top).draw(layout)
+        return path

@@ -5,9 +5,7 @@ from huft import tech
 from huft.layout.shapes import LayoutError
 from huft.layout.wire import Path
 
-# gate centre to contact column, and contact column to diffusion end
-COLUMN_OFFSET = tech.COLUMN_PITCH // 2
-DIFF_BEYOND_COLUMN = tech.RULES["licon.1"] // 2 + tech.RULES["licon.5a"]
+DIFF_BEYOND_COLUMN = tech.DIFF_BEYOND_COLUMN
 RAIL_NET = {"n": "VGND", "p": "VPWR"}
 
 
@@ -25,10 +23,14 @@ def contact_rows(bottom, top):
 
 
 class Transistor:
-    """A MOSFET finger centred on gate x, in the n or p row of the template."""
+    """A MOSFET finger centred on gate x, in the n or p row of the template.
+
+    columns gives the x of the source and drain contact columns; by default
+    they sit at the shared-column distance on either side of the gate.
+    """
 
     def __init__(self, cell, kind, width, x, nets, length=tech.GATE_LENGTH, flavour=None,
-                 contacts=(True, True)):
+                 contacts=(True, True), columns=None):
         if flavour is None:
             flavour = "hvt" if kind == "p" else ""
         if kind not in ("n", "p"):
@@ -54,6 +56,13 @@ class Transistor:
         self.width = width
         self.length = length
         self.x = int(x)
+        if columns is None:
+            columns = (self.x - tech.GATE_TO_COLUMN, self.x + tech.GATE_TO_COLUMN)
+        self.columns = tuple(int(c) for c in columns)
+        if not (self.x - self.columns[0] >= tech.GATE_TO_COLUMN
+                and self.columns[1] - self.x >= tech.GATE_TO_COLUMN):
+            raise LayoutError(f"{cell}: contact columns {self.columns} lie closer than "
+                              f"{tech.GATE_TO_COLUMN} nm to the gate at {self.x}")
         self.source, self.gate, self.drain = nets
         self.contacts = contacts
 
@@ -68,11 +77,11 @@ class Transistor:
     # ------------------------------------------------------------------------
     @property
     def left_column(self):
-        return self.x - COLUMN_OFFSET
+        return self.columns[0]
 
     @property
     def right_column(self):
-        return self.x + COLUMN_OFFSET
+        return self.columns[1]
 
     @property
     def gate_bottom(self):
@@ -84,8 +93,8 @@ class Transistor:
 
     @property
     def diff_box(self):
-        reach = COLUMN_OFFSET + DIFF_BEYOND_COLUMN
-        return (self.x - reach, self.bottom, self.x + reach, self.top)
+        return (self.columns[0] - DIFF_BEYOND_COLUMN, self.bottom,
+                self.columns[1] + DIFF_BEYOND_COLUMN, self.top)
 
     @property
     def keepout(self):
@@ -130,7 +139,11 @@ class Transistor:
 
 
     def _contact_strip(self, layout, column, net):
-        """li1 over a column of contacts.
+        for path in self.strip_paths(column, net):
+            path.draw(layout)
+
+    def strip_paths(self, column, net):
+        """li1 over a column of contacts, as wire paths.
 
         Where the column is not the rail's own net, the contact next to the
         rail takes its li1 enclosure across the column (li.5), so that the
@@ -144,15 +157,19 @@ class Transistor:
             strip = Path("li1", [(column, outer), (column, inner)], net=net, cell=self.cell)
             for y in rows:
                 strip.via("licon", column, y)
-            strip.draw(layout)
-            return
-        Path("li1", [(column, outer)], net=net, cell=self.cell, axis="h").via(
-            "licon", column, outer).draw(layout)
+            return [strip]
+        paths = [Path("li1", [(column, outer)], net=net, cell=self.cell, axis="h").via(
+            "licon", column, outer)]
         if len(rows) > 1:
             strip = Path("li1", [(column, outer), (column, inner)], net=net, cell=self.cell)
             for y in rows[1:]:
                 strip.via("licon", column, y)
-            strip.draw(layout)
+            paths.append(strip)
+        return paths
+
+    def strip_rects(self, column, net):
+        return [rect for path in self.strip_paths(column, net) for rect in path.rects()]
+
 
 def gate_contact(layout, x, y, net, cell="", poly_axis="v", li_points=None, vias=()):
     """A poly contact in the channel: licon, poly pad, npc and its li1 pad.
@@ -161,9 +178,10 @@ def gate_contact(layout, x, y, net, cell="", poly_axis="v", li_points=None, vias
     given, is the li1 centre line that the contact lies on, and vias lists
     more cuts (kind, x, y) on that line.
     """
-    if not tech.GATE_CONTACT_Y[0] <= y <= tech.GATE_CONTACT_Y[-1]:
+    low, high = tech.CONTACT_BAND
+    if not low <= y <= high:
         raise LayoutError(f"{cell}: gate contact of {net} at y = {y} nm lies outside the "
-                          f"channel band {tech.GATE_CONTACT_Y[0]} to {tech.GATE_CONTACT_Y[-1]} nm")
+                          f"channel band {low} to {high} nm")
     half = tech.RULES["licon.1"] // 2
     around, along = tech.RULES["licon.8"], tech.RULES["licon.8a"]
     if poly_axis == "v":

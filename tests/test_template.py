@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# test_template.py  Column placement, contact remedies and common edges
+# ----------------------------------------------------------------------------
+import pytest
+
+from huft import rules, tech
+from huft.cells.catalogue import CELLS
+from huft.layout.shapes import LayoutError
+from huft.layout.stack import Contact, Row, Stack
+
+CHANNEL_Y = tech.CHANNEL_TRACKS[2]
+
+
+def inverter_row(fingers):
+    sequence = ["VGND"]
+    for index in range(fingers):
+        sequence += ["A", "Y" if index % 2 == 0 else "VGND"]
+    return Row("huft__probe", "n", sequence, 650)
+
+
+# ----------------------------------------------------------------------------
+# Column placement
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("fingers", [1, 2, 5])
+def test_columns_and_gates_of_a_shared_stack(fingers):
+    row = inverter_row(fingers)
+    assert row.column_positions == [260 + 420 * k for k in range(fingers + 1)]
+    assert row.gate_positions == [470 + 420 * k for k in range(fingers)]
+
+
+def test_diffusion_break_puts_columns_520_apart():
+    row = Row("huft__probe", "n", ["VGND", "A", "Y", "|", "VGND", "B", "Z"], 650)
+    assert row.column_positions == [260, 680, 1200, 1620]
+    first, second = row.transistors
+    assert second.diff_box[0] - first.diff_box[2] == tech.RULES["difftap.3"]
+
+
+def test_first_column_just_inside_the_limit_is_an_error():
+    with pytest.raises(LayoutError, match=r"huft__probe: first contact column at 255 nm"):
+        Row("huft__probe", "n", ["VGND", "A", "Y"], 650, first=255)
+
+
+def test_first_column_at_the_limit_is_placed():
+    row = Row("huft__probe", "n", ["VGND", "A", "Y"], 650, first=260)
+    assert row.transistors[0].diff_box[0] == tech.EDGE_CLEAR["diff"]
+
+
+@pytest.mark.parametrize("fingers, sites", [(1, 3), (2, 3), (3, 4), (5, 6)])
+def test_cell_width_rounds_up_to_sites(fingers, sites):
+    n = ["VGND"] + [net for k in range(fingers) for net in ("A", "Y" if k % 2 == 0 else "VGND")]
+    p = [net if net != "VGND" else "VPWR" for net in n]
+    stack = Stack("huft__probe", n, p, 650, 1000)
+    assert stack.width == sites * tech.SITE_WIDTH
+
+
+# ----------------------------------------------------------------------------
+# Gate contact remedies
+# ----------------------------------------------------------------------------
+def both_rows(sequence):
+    return sequence, [net if net != "VGND" else "VPWR" for net in sequence]
+
+
+def test_contact_between_supply_columns_stays_on_its_gate():
+    stack = Stack("huft__probe", *both_rows(["VGND", "A", "VGND"]), 650, 1000,
+                  contacts=[Contact("A", CHANNEL_Y)])
+    assert (stack.sites["A"].remedy, stack.sites["A"].x) == ("gate-line", 470)
+
+
+def test_inverter_contact_moves_to_the_supply_column():
+    stack = Stack("huft__probe", *both_rows(["VGND", "A", "Y", "A", "VGND"]), 650, 1000,
+                  contacts=[Contact("A", CHANNEL_Y)])
+    site = stack.sites["A"]
+    # the first column at 260, moved in so that npc keeps half of npc.2 to the side
+    assert (site.remedy, site.x, site.strap) == ("supply-column", 320, (320, 890))
+    assert stack.width == 3 * tech.SITE_WIDTH
+
+
+def test_branches_jog_around_a_contact_between_them():
+    sequence = ["VGND", "B", "Z", "A", "Y", "C", "VGND"]
+    stack = Stack("huft__probe", *both_rows(sequence), 650, 1000,
+                  contacts=[Contact("A", CHANNEL_Y)])
+    assert stack.sites["A"].remedy == "jog"
+    assert stack.jogs[("Z", 680)][0] == 890 - 340
+    assert stack.jogs[("Y", 1100)][0] == 890 + 340
+    assert stack.width == 4 * tech.SITE_WIDTH
+
+
+def test_branch_at_the_cell_side_moves_to_met1():
+    sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
+    stack = Stack("huft__probe", *both_rows(sequence), 650, 1000,
+                  contacts=[Contact("A", CHANNEL_Y), Contact("n1", tech.CHANNEL_TRACKS[1])])
+    assert (stack.sites["A"].remedy, stack.met1) == ("met1-join", {"n1"})
+    assert (stack.sites["n1"].remedy, stack.sites["n1"].x) == ("supply-column", 1520)
+    assert stack.width == 6 * tech.SITE_WIDTH
+
+
+def test_contact_between_two_branches_gets_the_wide_pitch():
+    # A0 and A1 reach the n row only, so neither jogs nor joins on met1
+    n = ["A0", "S", "X", "S", "A1"]
+    p = ["VPWR", "S", "X", "S", "VPWR"]
+    stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", CHANNEL_Y)])
+    site = stack.sites["S"]
+    assert (site.remedy, site.x) == ("wide-pitch", 600)
+    left, middle = stack.n.column_positions[:2]
+    assert middle - left == tech.WIDE_PITCH
+    assert (site.x - 85) - (left + 85) >= tech.RULES["li.3"]
+
+
+def test_contact_with_no_place_names_cell_and_net():
+    # the strap from either A gate would cross the B gate
+    sequence = ["VGND", "A", "Y", "B", "Z", "A", "VGND"]
+    with pytest.raises(LayoutError, match=r"huft__probe: no place .* contact of A"):
+        Stack("huft__probe", *both_rows(sequence), 650, 1000,
+              contacts=[Contact("A", CHANNEL_Y)])
+
+
+@pytest.mark.parametrize("y", [tech.CONTACT_BAND[0] - 5, tech.CONTACT_BAND[1] + 5])
+def test_contact_just_outside_the_band_is_an_error(y):
+    with pytest.raises(LayoutError, match=rf"huft__probe: gate contact of A at y = {y} nm"):
+        Stack("huft__probe", *both_rows(["VGND", "A", "VGND"]), 650, 1000,
+              contacts=[Contact("A", y)])
+
+
+# ----------------------------------------------------------------------------
+# Built cells
+# ----------------------------------------------------------------------------
+def edges(layout, layer):
+    rects = layout.on(layer)
+    return min(r.y0 for r in rects), max(r.y1 for r in rects)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_nwell_and_implants_meet_at_one_height(cell):
+    layout = cell.build()
+    assert edges(layout, "nwell.drawing")[0] == tech.EDGE
+    assert edges(layout, "hvtp.drawing")[0] == tech.EDGE
+    if cell.name == "huft__tap_1":
+        return
+    assert edges(layout, "psdm.drawing")[0] == tech.EDGE
+    assert edges(layout, "nsdm.drawing")[1] == tech.EDGE
+
+
+def test_tap_implants_keep_clear_of_the_edge():
+    layout = next(cell for cell in CELLS if cell.name == "huft__tap_1").build()
+    clear = tech.TAP_IMPLANT_CLEAR
+    for rect in layout.on("psdm.drawing") + layout.on("nsdm.drawing"):
+        assert rect.y1 <= tech.EDGE - clear or rect.y0 >= tech.EDGE + clear, rect
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_poly_licon_keeps_licon9_in_every_cell(cell, tmp_path):
+    path = tmp_path / f"{cell.name}.gds"
+    cell.build().write_gds(path)
+    result = rules.measure(path)
+    assert result.passed, rules.report(result)
+
+
+@pytest.mark.parametrize("cell, sites", [("huft__inv_1", 3), ("huft__inv_2", 3),
+                                         ("huft__buf_4", 6), ("huft__decap_4", 4),
+                                         ("huft__decap_8", 8), ("huft__tap_1", 1)])
+def test_cell_is_no_wider_than_the_kit_cell(cell, sites):
+    layout = next(c for c in CELLS if c.name == cell).build()
+    assert layout.width == sites * tech.SITE_WIDTH

@@ -11,7 +11,7 @@ The library is built and checked with two commands from the repository root.
 | Command | Does |
 |---|---|
 | `make` | Builds every cell into build/ (GDS and pin data in build/gds, LEF in build/lef) and refreshes the committed views in lef/ |
-| `make check` | Runs the tests, rebuilds everything in build/, counts the met1 access points of every signal pin and runs `signoff run signoff/huft.toml` |
+| `make check` | Runs the tests, rebuilds everything in build/, counts the met1 access points of every signal pin, measures licon.9 on every cell (`huft.rules`, because neither sign-off deck judges it) and runs `signoff run signoff/huft.toml` |
 
 `make check` leaves the committed views alone, so sign-off's `rebuilt` check compares them with the fresh build. After a change to the generator, run `make` and commit lef/.
 
