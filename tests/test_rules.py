@@ -71,6 +71,18 @@ def test_diff_licon_near_psdm_is_ignored(tmp_path):
     assert result.passed and result.licons == 1 and result.least == 200
 
 
+def test_licon_on_poly_over_diff_is_not_a_poly_licon(tmp_path):
+    # poly over the diff licon too, as where a gate's poly runs over its contact
+    path = probe(tmp_path, (1200, 200), diff=[(1030, 600)])
+    library = gdstk.read_gds(str(path))
+    number, datatype = tech.LAYERS["poly.drawing"]
+    library.cells[0].add(gdstk.rectangle((0.95, 0.52), (1.28, 0.85), layer=number,
+                                         datatype=datatype))
+    library.write_gds(str(path))
+    result = rules.measure(path)
+    assert result.passed and result.licons == 1 and result.least == 200
+
+
 def test_cell_without_poly_licon_passes_plainly(tmp_path):
     result = rules.measure(probe(tmp_path, diff=[(1030, 600)]))
     assert rules.report(result) == ["pass huft__probe: no poly licon"]
