@@ -38,7 +38,7 @@ The table below lists the top-level folders.
 
 | Path | Holds |
 |---|---|
-| huft/ | The generator: tech.py, layout/, cells/, views/ |
+| huft/ | The generator (tech.py, layout/, cells/, views/) and rules.py, the licon.9 measurement |
 | cells/ | Schematics written by hand, the source for LVS |
 | lef/ | Committed LEF: the site, written by hand, and one generated abstract per cell |
 | signoff/ | huft.toml, the locked huft.limits.toml and the pending list |
