@@ -7,7 +7,6 @@ from huft.layout.stack import Stack
 from huft.layout.wire import Path
 
 RAIL_Y = {"VGND": 0, "VPWR": tech.ROW_HEIGHT}
-HALF_GATE = tech.GATE_LENGTH // 2
 N_WIDTH = 650                          # unit fingers, as sky130_fd_sc_hd's _1 stage
 P_WIDTH = 1000
 

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 from huft import tech
 from huft.cells.frame import signal_pin, stacked_cell
-from huft.layout.stack import HALF_LI, PAD_LI, Contact
+from huft.layout.stack import HALF_LI, Contact
+from huft.layout.transistor import PAD_LI
 from huft.layout.wire import Path
 
 TRACK = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
@@ -71,16 +72,14 @@ def buf_4(name="huft__buf_4"):
 
     # input node: a met1 join where its branch would block the input contact
     n1_x = columns[0]
-    start = (n1_x, TRACK["t1"])
+    site = stack.sites["n1"]
+    trunk = Path("met1", [(n1_x, TRACK["t1"]), (site.x, TRACK["t1"])], net="n1", cell=name)
     if "n1" in stack.met1:
         stack.met1_join(layout, "n1", n1_x)
     else:
         stack.branch_path("n1", n1_x).draw(layout)
-    site = stack.sites["n1"]
+        trunk.via("mcon", n1_x, TRACK["t1"])
     Path("li1", [(site.x, site.y), (site.x, TRACK["t1"])], net="n1", cell=name).draw(layout)
-    trunk = Path("met1", [start, (site.x, TRACK["t1"])], net="n1", cell=name)
-    if "n1" not in stack.met1:
-        trunk.via("mcon", *start)
     trunk.via("mcon", site.x, TRACK["t1"]).draw(layout)
 
     # outputs joined on li1 below the p row

@@ -5,18 +5,14 @@ from dataclasses import dataclass
 
 from huft import tech
 from huft.layout.shapes import LayoutError
-from huft.layout.transistor import DIFF_BEYOND_COLUMN, Transistor, gate_contact
+from huft.layout.transistor import (PAD_LI, PAD_NPC, PAD_POLY, Transistor,
+                                    check_contact_height, gate_contact)
 from huft.layout.wire import Path
 
 BREAK = "|"
 SUPPLIES = ("VGND", "VPWR")
 HALF_GATE = tech.GATE_LENGTH // 2
 HALF_LI = tech.RULES["li.1"] // 2
-
-# gate contact pads, half sizes across and along the gate line
-PAD_LI = (tech.HALF_LICON, tech.HALF_LICON + tech.RULES["li.5"])
-PAD_POLY = (tech.HALF_LICON + tech.RULES["licon.8"], tech.HALF_LICON + tech.RULES["licon.8a"])
-PAD_NPC = tech.HALF_LICON + tech.RULES["licon.15"]
 JOG_CLEAR = tech.RULES["li.3"] + HALF_LI
 
 REMEDIES = ("gate-line", "supply-column", "jog", "met1-join", "wide-pitch")
@@ -127,7 +123,7 @@ class Row:
 
     @property
     def right_edge(self):
-        return self.columns[-1][0] + DIFF_BEYOND_COLUMN
+        return self.columns[-1][0] + tech.DIFF_BEYOND_COLUMN
 
     def column(self, index):
         return self.columns[index][0]
@@ -362,10 +358,7 @@ class Stack:
 
     def _place(self, request):
         net, y, tie = request.net, request.y, request.tie
-        low, high = tech.CONTACT_BAND
-        if not low <= y <= high:
-            raise LayoutError(f"{self.cell}: gate contact of {net} at y = {y} nm lies outside "
-                              f"the channel band {low} to {high} nm")
+        check_contact_height(self.cell, net, y)
         gates = sorted(x for x, nets in self._by_x("gates").items() if net in nets.values())
         if not gates:
             raise LayoutError(f"{self.cell}: no gate of {net} for its contact")

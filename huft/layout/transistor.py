@@ -5,8 +5,12 @@ from huft import tech
 from huft.layout.shapes import LayoutError
 from huft.layout.wire import Path
 
-DIFF_BEYOND_COLUMN = tech.DIFF_BEYOND_COLUMN
 RAIL_NET = {"n": "VGND", "p": "VPWR"}
+
+# gate contact pads, half sizes across and along the gate line
+PAD_LI = (tech.HALF_LICON, tech.HALF_LICON + tech.RULES["li.5"])
+PAD_POLY = (tech.HALF_LICON + tech.RULES["licon.8"], tech.HALF_LICON + tech.RULES["licon.8a"])
+PAD_NPC = tech.HALF_LICON + tech.RULES["licon.15"]
 
 
 def contact_rows(bottom, top):
@@ -93,8 +97,8 @@ class Transistor:
 
     @property
     def diff_box(self):
-        return (self.columns[0] - DIFF_BEYOND_COLUMN, self.bottom,
-                self.columns[1] + DIFF_BEYOND_COLUMN, self.top)
+        return (self.columns[0] - tech.DIFF_BEYOND_COLUMN, self.bottom,
+                self.columns[1] + tech.DIFF_BEYOND_COLUMN, self.top)
 
     @property
     def keepout(self):
@@ -171,6 +175,13 @@ class Transistor:
         return [rect for path in self.strip_paths(column, net) for rect in path.rects()]
 
 
+def check_contact_height(cell, net, y):
+    low, high = tech.CONTACT_BAND
+    if not low <= y <= high:
+        raise LayoutError(f"{cell}: gate contact of {net} at y = {y} nm lies outside the "
+                          f"channel band {low} to {high} nm")
+
+
 def gate_contact(layout, x, y, net, cell="", poly_axis="v", li_points=None, vias=()):
     """A poly contact in the channel: licon, poly pad, npc and its li1 pad.
 
@@ -178,20 +189,10 @@ def gate_contact(layout, x, y, net, cell="", poly_axis="v", li_points=None, vias
     given, is the li1 centre line that the contact lies on, and vias lists
     more cuts (kind, x, y) on that line.
     """
-    low, high = tech.CONTACT_BAND
-    if not low <= y <= high:
-        raise LayoutError(f"{cell}: gate contact of {net} at y = {y} nm lies outside the "
-                          f"channel band {low} to {high} nm")
-    half = tech.RULES["licon.1"] // 2
-    around, along = tech.RULES["licon.8"], tech.RULES["licon.8a"]
-    if poly_axis == "v":
-        layout.add("poly.drawing", x - half - around, y - half - along,
-                   x + half + around, y + half + along, net)
-    else:
-        layout.add("poly.drawing", x - half - along, y - half - around,
-                   x + half + along, y + half + around, net)
-    grow = half + tech.RULES["licon.15"]
-    layout.add("npc.drawing", x - grow, y - grow, x + grow, y + grow)
+    check_contact_height(cell, net, y)
+    across, along = PAD_POLY if poly_axis == "v" else PAD_POLY[::-1]
+    layout.add("poly.drawing", x - across, y - along, x + across, y + along, net)
+    layout.add("npc.drawing", x - PAD_NPC, y - PAD_NPC, x + PAD_NPC, y + PAD_NPC)
     pad = Path("li1", li_points or [(x, y)], net=net, cell=cell)
     pad.via("licon", x, y)
     for kind, via_x, via_y in vias:
