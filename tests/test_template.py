@@ -94,16 +94,27 @@ def test_branch_at_the_cell_side_moves_to_met1():
     assert stack.width == 6 * tech.SITE_WIDTH
 
 
-def test_contact_between_two_branches_gets_the_wide_pitch():
-    # A0 and A1 reach the n row only, so neither jogs nor joins on met1
+def test_column_in_one_row_leaves_the_channel_above_its_track_free():
+    # A0 and A1 reach from the n row to the first track only, so the contact
+    # beside A0 stays on its gate at the 0.42 pitch once X moves to met1
     n = ["A0", "S", "X", "S", "A1"]
     p = ["VPWR", "S", "X", "S", "VPWR"]
     stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", CHANNEL_Y)])
     site = stack.sites["S"]
-    assert (site.remedy, site.x) == ("wide-pitch", 600)
+    assert (site.remedy, site.x, stack.met1) == ("met1-join", 470, {"X"})
     left, middle = stack.n.column_positions[:2]
-    assert middle - left == tech.WIDE_PITCH
-    assert (site.x - 85) - (left + 85) >= tech.RULES["li.3"]
+    assert middle - left == tech.GATE_PITCH
+
+
+@pytest.mark.parametrize("y, remedy", [(1605, "wide-pitch"), (1610, "gate-line")])
+def test_contact_beside_a_one_row_column_keeps_li3_to_its_end(y, remedy):
+    # the branch ends 85 nm above the first track, at 1275; the pad reaches
+    # 165 nm below its centre and lies 40 nm away in x, so li.3 holds from
+    # a centre at 1610 (170 nm) and fails at 1605 (169.8 nm)
+    n = ["A0", "S", "A1"]
+    p = ["VPWR", "S", "VPWR"]
+    stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", y)])
+    assert stack.sites["S"].remedy == remedy
 
 
 def test_contact_with_no_place_names_cell_and_net():

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from huft.cells import inverters, physical
+from huft.cells import inverters, multiplexers, physical
 
 
 @dataclass(frozen=True)
@@ -29,6 +29,12 @@ CELLS = [
     Cell("huft__inv_1",    "Y = !A", ("A",), ("Y",), 1, "logic", 3, "CORE", inverters.inverter(1)),
     Cell("huft__inv_2",    "Y = !A", ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inverter(2)),
     Cell("huft__buf_4",    "X = A", ("A",), ("X",), 4, "logic", 1, "CORE", inverters.buf_4),
+    Cell("huft__spbuf_2",  "X = A; X_N = !A", ("A",), ("X", "X_N"), 2, "logic", 1, "CORE",
+         inverters.spbuf_2),
+    Cell("huft__tgmux2_1", "X = S ? A1 : A0", ("A0", "A1", "S", "S_N"), ("X",), 1, "logic", 1,
+         "CORE", multiplexers.tgmux2_1),
+    Cell("huft__tie_1",    "HI = 1; LO = 0", (), ("HI", "LO"), 1, "logic", 1, "CORE",
+         physical.tie_1),
     Cell("huft__tap_1",    "", (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,
          supplies=("VGND", "VPWR")),
     Cell("huft__fill_1",   "", (), (), 1, "physical", 1, "CORE SPACER", physical.fill(1)),

@@ -2,6 +2,7 @@
 # frame.py  Rails, wells, implants and pins of the row template
 # ----------------------------------------------------------------------------
 from huft import tech
+from huft.layout.channel import Channel, stack_nets
 from huft.layout.shapes import CellLayout, LayoutError
 from huft.layout.stack import Stack
 from huft.layout.wire import Path
@@ -97,11 +98,29 @@ def supply_columns(layout, stack):
                     done.add(x)
 
 
-def stacked_cell(name, n_sequence, p_sequence, contacts=()):
-    """A framed cell holding a stack of unit fingers, supply columns tied to rails."""
-    stack = Stack(name, n_sequence, p_sequence, N_WIDTH, P_WIDTH, contacts=contacts)
+def stacked_cell(name, n_sequence, p_sequence, contacts=(), pins=(), n_width=N_WIDTH,
+                 p_width=P_WIDTH, **placement):
+    """A framed cell holding a stack of fingers, supply columns tied to rails.
+
+    placement passes on the stack's wide, first and crossings.
+    """
+    stack = Stack(name, n_sequence, p_sequence, n_width, p_width, contacts=contacts,
+                  pins=pins, **placement)
     layout = CellLayout(name, stack.width)
     frame(layout)
     stack.draw(layout)
     supply_columns(layout, stack)
     return layout, stack
+
+
+def routed_cell(name, n_sequence, p_sequence, contacts, pins, n_width=N_WIDTH,
+                p_width=P_WIDTH, nets=None, **placement):
+    """A stacked cell wired by the channel router, with its pins labelled."""
+    layout, stack = stacked_cell(name, n_sequence, p_sequence, contacts, pins, n_width,
+                                 p_width, **placement)
+    channel = Channel(layout, stack, nets if nets is not None else stack_nets(stack, pins))
+    channel.route()
+    for pin in pins:
+        x, low, _ = channel.pins[pin]
+        signal_pin(layout, pin, x, low)
+    return layout, stack, channel

@@ -2,40 +2,10 @@
 # inverters.py  Inverter and buffer cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import signal_pin, stacked_cell
-from huft.layout.stack import HALF_LI, Contact
-from huft.layout.transistor import PAD_LI
-from huft.layout.wire import Path
+from huft.cells.frame import routed_cell
+from huft.layout.stack import Contact
 
 TRACK = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
-
-
-def nearest_track_x(x):
-    index = round((x - tech.COLUMN_OFFSET) / tech.COLUMN_PITCH)
-    return tech.column_x(index)
-
-
-def pin_run(layout, site, low, high):
-    """li1 from a gate contact to the nearest vertical track, run from low to high.
-
-    The link is as tall as the contact's li1 pad, so that the pad and the run
-    leave no notch between them.
-    """
-    track_x = nearest_track_x(site.x)
-    left, right = sorted((site.x, track_x))
-    layout.add("li1.drawing", left - HALF_LI, site.y - PAD_LI[1], right + HALF_LI,
-               site.y + PAD_LI[1], site.net)
-    Path("li1", [(track_x, low), (track_x, high)], net=site.net, cell=layout.name).draw(layout)
-    return track_x
-
-
-def output_branch(layout, stack, x, net):
-    """Output column across the channel, widened over its nearest track."""
-    stack.branch_path(net, x).draw(layout)
-    track_x = nearest_track_x(x)
-    Path("li1", [(track_x, TRACK["t2"]), (track_x, TRACK["t4"])], net=net,
-         cell=layout.name).draw(layout)
-    return track_x
 
 
 # ----------------------------------------------------------------------------
@@ -47,15 +17,8 @@ def inverter(fingers):
         for index in range(fingers):
             n_sequence += ["A", "Y" if index % 2 == 0 else "VGND"]
             p_sequence += ["A", "Y" if index % 2 == 0 else "VPWR"]
-        layout, stack = stacked_cell(name, n_sequence, p_sequence,
-                                     contacts=[Contact("A", TRACK["t3"])])
-        out_x = output_branch(layout, stack, stack.n.column(1), "Y")
-
-        site = stack.sites["A"]
-        pin_x = pin_run(layout, site, TRACK["t3"], TRACK["t4"])
-
-        signal_pin(layout, "A", pin_x, TRACK["t3"])
-        signal_pin(layout, "Y", out_x, TRACK["t3"])
+        layout, _, _ = routed_cell(name, n_sequence, p_sequence,
+                                   contacts=[Contact("A", TRACK["t3"])], pins=("A", "Y"))
         return layout
     return build
 
@@ -66,31 +29,24 @@ def inverter(fingers):
 def buf_4(name="huft__buf_4"):
     n_sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
     p_sequence = [net if net != "VGND" else "VPWR" for net in n_sequence]
-    layout, stack = stacked_cell(name, n_sequence, p_sequence,
-                                 contacts=[Contact("A", TRACK["t3"]), Contact("n1", TRACK["t2"])])
-    columns = stack.n.column_positions
+    layout, _, _ = routed_cell(name, n_sequence, p_sequence,
+                               contacts=[Contact("A", TRACK["t3"]), Contact("n1", TRACK["t2"])],
+                               pins=("A", "X"))
+    return layout
 
-    # input node: a met1 join where its branch would block the input contact
-    n1_x = columns[0]
-    site = stack.sites["n1"]
-    trunk = Path("met1", [(n1_x, TRACK["t1"]), (site.x, TRACK["t1"])], net="n1", cell=name)
-    if "n1" in stack.met1:
-        stack.met1_join(layout, "n1", n1_x)
-    else:
-        stack.branch_path("n1", n1_x).draw(layout)
-        trunk.via("mcon", n1_x, TRACK["t1"])
-    Path("li1", [(site.x, site.y), (site.x, TRACK["t1"])], net="n1", cell=name).draw(layout)
-    trunk.via("mcon", site.x, TRACK["t1"]).draw(layout)
 
-    # outputs joined on li1 below the p row
-    for x in (columns[2], columns[4]):
-        stack.branch_path("X", x).draw(layout)
-    Path("li1", [(columns[2], TRACK["t4"]), (columns[4], TRACK["t4"])], net="X",
-         cell=name).draw(layout)
+# ----------------------------------------------------------------------------
+# huft__spbuf_2
+# ----------------------------------------------------------------------------
+def spbuf_2(name="huft__spbuf_2"):
+    """X_N from one inverting stage of A, X from two; neither output drives the other.
 
-    site = stack.sites["A"]
-    pin_x = pin_run(layout, site, TRACK["t3"], TRACK["t4"])
-
-    signal_pin(layout, "A", pin_x, TRACK["t3"])
-    signal_pin(layout, "X", nearest_track_x(columns[2]), TRACK["t4"])
+    The stages share their supply columns: the n1 finger, the two X_N
+    fingers and the two X fingers sit in one diffusion with no break.
+    """
+    n_sequence = ["n1", "A", "VGND", "A", "X_N", "A", "VGND", "n1", "X", "n1", "VGND"]
+    p_sequence = [net if net != "VGND" else "VPWR" for net in n_sequence]
+    layout, _, _ = routed_cell(name, n_sequence, p_sequence,
+                               contacts=[Contact("A", TRACK["t3"]), Contact("n1", TRACK["t2"])],
+                               pins=("A", "X", "X_N"))
     return layout

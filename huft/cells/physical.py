@@ -2,7 +2,7 @@
 # physical.py  Tap, fill and decap cells
 # ----------------------------------------------------------------------------
 from huft import tech
-from huft.cells.frame import RAIL_Y, frame, rails, stacked_cell, wells
+from huft.cells.frame import RAIL_Y, frame, rails, routed_cell, stacked_cell, wells
 from huft.layout.shapes import CellLayout
 from huft.layout.stack import Contact
 from huft.layout.wire import Path
@@ -63,3 +63,19 @@ def decap(sites):
         return layout
 
     return build
+
+
+# ----------------------------------------------------------------------------
+# huft__tie_1
+# ----------------------------------------------------------------------------
+def tie_1(name="huft__tie_1"):
+    """HI from a pfet gated by LO, LO from an nfet gated by HI.
+
+    The pair holds its only stable state, HI = 1 and LO = 0, from power-up:
+    with both nodes undriven each transistor's leakage pulls its own output
+    toward the state, which then turns both transistors fully on.
+    """
+    contacts = [Contact("HI", tech.CHANNEL_TRACKS[1]), Contact("LO", tech.CONTACT_BAND[1])]
+    layout, _, _ = routed_cell(name, ["VGND", "HI", "LO"], ["VPWR", "LO", "HI"], contacts,
+                               pins=("HI", "LO"))
+    return layout

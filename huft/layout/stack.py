@@ -23,11 +23,18 @@ class Contact:
     """A gate contact asked for by a cell.
 
     tie names the row (n or p) whose diffusion in the contact's column the
-    pad joins on li1, as a decap's gate joins the opposite rail.
+    pad joins on li1, as a decap's gate joins the opposite rail. row limits
+    the contact to the net's gates in that row, so that a net whose n and p
+    gates lie apart can take one contact on each.
     """
     net: str
     y: int
     tie: str = None
+    row: str = None
+
+    @property
+    def key(self):
+        return self.net if self.row is None else f"{self.net}.{self.row}"
 
 
 @dataclass(frozen=True)
@@ -46,6 +53,19 @@ def _gap(a, b):
     return (dx * dx + dy * dy) ** 0.5
 
 
+def _spacing(cell, wide):
+    """Distances from each listed gate to its left and right columns."""
+    if isinstance(wide, dict):
+        spacing = {index: tuple(sides) for index, sides in wide.items()}
+    else:
+        spacing = {index: (tech.WIDE_PITCH // 2,) * 2 for index in wide}
+    for index, sides in spacing.items():
+        if min(sides) < tech.GATE_TO_COLUMN:
+            raise LayoutError(f"{cell}: gate {index} lies closer than {tech.GATE_TO_COLUMN} nm "
+                              f"to a contact column")
+    return spacing
+
+
 # ----------------------------------------------------------------------------
 # One row
 # ----------------------------------------------------------------------------
@@ -54,11 +74,13 @@ class Row:
 
     Gates sharing a column sit one gate pitch apart, a BREAK between two
     diffusion nets puts their columns one break pitch apart, and gates
-    listed in wide get the wide pitch.
+    listed in wide get the wide pitch. wide may also map a gate's index to
+    its distances from its left and right columns.
     """
 
     def __init__(self, cell, kind, sequence, widths, first=tech.FIRST_COLUMN, wide=(),
                  flavour=None):
+        spacing = _spacing(cell, wide)
         self.cell = cell
         self.kind = kind
         self.columns = []
@@ -90,10 +112,11 @@ class Row:
             elif what == "break":
                 x += tech.BREAK_PITCH
             else:
-                pitch = tech.WIDE_PITCH if gate_index in wide else tech.GATE_PITCH
+                left, right = spacing.get(gate_index, (tech.GATE_TO_COLUMN,) * 2)
                 left_x, left_net = self.columns[-1]
-                pending = [x + pitch // 2, net, widths[gate_index], (left_x, x + pitch), left_net]
-                x += pitch
+                pending = [x + left, net, widths[gate_index], (left_x, x + left + right),
+                           left_net]
+                x += left + right
                 gate_index += 1
         self.transistors = [
             Transistor(cell, kind, width, gx, (left, net, right), flavour=flavour, columns=columns)
@@ -148,25 +171,29 @@ class Stack:
     """
 
     def __init__(self, cell, n_sequence, p_sequence, n_width, p_width, contacts=(),
-                 wide=(), p_flavour="hvt"):
+                 wide=(), p_flavour="hvt", pins=(), first=tech.FIRST_COLUMN, crossings=()):
         self.cell = cell
+        self.pins = frozenset(pins)
         self.requests = list(contacts)
-        nets = [request.net for request in self.requests]
-        if len(set(nets)) != len(nets):
+        self.crossings = dict(crossings)
+        keys = [request.key for request in self.requests]
+        if len(set(keys)) != len(keys):
             raise LayoutError(f"{cell}: a gate contact is asked twice for one net")
-        wide = set(wide)
+        spacing = _spacing(cell, wide)
         while True:
-            self.n = Row(cell, "n", n_sequence, n_width, wide=wide)
-            self.p = Row(cell, "p", p_sequence, p_width, wide=wide, flavour=p_flavour)
-            self.wide = frozenset(wide)
+            self.n = Row(cell, "n", n_sequence, n_width, first=first, wide=spacing)
+            self.p = Row(cell, "p", p_sequence, p_width, first=first, wide=spacing,
+                         flavour=p_flavour)
+            self.wide = frozenset(spacing)
+            self._check_crossings()
             failed = self._plan()
             if failed is None:
                 break
-            gate = self._next_wide(failed.net, wide)
+            gate = self._next_wide(failed.net, spacing)
             if gate is None:
                 raise LayoutError(f"{cell}: no place in the channel for the gate contact "
                                   f"of {failed.net} at y = {failed.y} nm")
-            wide.add(gate)
+            spacing[gate] = (tech.WIDE_PITCH // 2,) * 2
 
     @property
     def width(self):
@@ -174,6 +201,15 @@ class Stack:
         need = max(self.n.right_edge, self.p.right_edge) + tech.EDGE_CLEAR["diff"]
         sites = -(-need // tech.SITE_WIDTH)
         return sites * tech.SITE_WIDTH
+
+    def _check_crossings(self):
+        for net, y in self.crossings.items():
+            n_gates = [t for t in self.n.transistors if t.gate == net]
+            p_gates = [t for t in self.p.transistors if t.gate == net]
+            if len(n_gates) != 1 or len(p_gates) != 1 or n_gates[0].x == p_gates[0].x:
+                raise LayoutError(f"{self.cell}: a poly crossing of {net} needs one n gate "
+                                  f"and one p gate of it in different places")
+            check_contact_height(self.cell, net, y)
 
     def _next_wide(self, net, wide):
         for row in (self.n, self.p):
@@ -238,7 +274,7 @@ class Stack:
         return Path("li1", points, net=net, cell=self.cell)
 
     def _branches(self):
-        """li1 that each signal column is expected to run into the channel."""
+        """li1 that each signal column runs into the channel, at the least."""
         found = []
         for x, nets in sorted(self._by_x("columns").items()):
             for net in sorted(set(nets.values())):
@@ -246,10 +282,14 @@ class Stack:
                     continue
                 if nets.get("n") == net and nets.get("p") == net:
                     rects = self.branch_path(net, x).rects()
+                elif nets.get("n") == net:
+                    # a column in one row reaches at least the nearest track;
+                    # the router keeps it clear of the contacts beyond that
+                    top = tech.CHANNEL_TRACKS[0] + HALF_LI
+                    rects = [(x - HALF_LI, self.strip_end("n", x), x + HALF_LI, top)]
                 else:
-                    low = self.strip_end("n", x) if nets.get("n") == net else tech.N_ROW[1]
-                    high = self.strip_end("p", x) if nets.get("p") == net else tech.P_ROW[0]
-                    rects = [(x - HALF_LI, low, x + HALF_LI, high)]
+                    bottom = tech.CHANNEL_TRACKS[-1] - HALF_LI
+                    rects = [(x - HALF_LI, bottom, x + HALF_LI, self.strip_end("p", x))]
                 found += [(net, rect, x) for rect in rects]
         return found
 
@@ -261,7 +301,7 @@ class Stack:
 
     def _poly(self):
         shapes = []
-        heights = {request.net: request.y for request in self.requests}
+        heights = {(request.net, request.row): request.y for request in self.requests}
         for x, nets in sorted(self._by_x("gates").items()):
             n_gate = self._gate_transistor(self.n, x)
             p_gate = self._gate_transistor(self.p, x)
@@ -273,12 +313,24 @@ class Stack:
                 if transistor is None:
                     continue
                 low, high = transistor.gate_bottom, transistor.gate_top
-                y = heights.get(transistor.gate)
+                y = heights.get((transistor.gate, transistor.kind),
+                                heights.get((transistor.gate, None)))
                 if y is not None and transistor.kind == "n":
                     high = max(high, y + PAD_POLY[1])
                 elif y is not None:
                     low = min(low, y - PAD_POLY[1])
+                crossing = self.crossings.get(transistor.gate)
+                if crossing is not None and transistor.kind == "n":
+                    high = max(high, crossing + HALF_GATE)
+                elif crossing is not None:
+                    low = min(low, crossing - HALF_GATE)
                 shapes.append((transistor.gate, (x - HALF_GATE, low, x + HALF_GATE, high)))
+
+        # a net's n gate and p gate joined across the channel
+        for net, y in self.crossings.items():
+            xs = [t.x for row in (self.n, self.p) for t in row.transistors if t.gate == net]
+            shapes.append((net, (min(xs) - HALF_GATE, y - HALF_GATE, max(xs) + HALF_GATE,
+                                 y + HALF_GATE)))
         for site in self.sites.values():
             shapes += [(site.net, rect) for rect in self._pad_poly(site.x, site.y, site.strap)]
         return shapes
@@ -307,8 +359,15 @@ class Stack:
                           y + PAD_POLY[1]))
         return rects
 
-    def _strap(self, net, x):
-        gates = [gx for gx, nets in self._by_x("gates").items() if net in nets.values()]
+    def _gates(self, net, row=None):
+        return sorted(x for x, nets in self._by_x("gates").items()
+                      if (nets.get(row) == net if row else net in nets.values()))
+
+    def _strap(self, net, x, row=None):
+        """Poly from a contact at x across the gates that it joins."""
+        gates = self._gates(net, row)
+        if net in self.crossings and x in gates:
+            return ()
         low, high = min(gates + [x]), max(gates + [x])
         return (low, high) if high > low or x not in gates else ()
 
@@ -321,16 +380,11 @@ class Stack:
         low = tech.EDGE_CLEAR["npc"] + PAD_NPC
         return min(max(x, low), self.width - low)
 
-    def _fits(self, net, x, y, tie, li1):
+    def _fits(self, net, x, y, tie, li1, row=None):
         """li1 shapes of other nets that a pad at (x, y) comes too near, or None
         where the pad breaks a rule that no move of li1 can mend."""
         width = self.width
-        npc = (x - PAD_NPC, y - PAD_NPC, x + PAD_NPC, y + PAD_NPC)
-        for site in self.sites.values():
-            other = (site.x - PAD_NPC, site.y - PAD_NPC, site.x + PAD_NPC, site.y + PAD_NPC)
-            if 0 < _gap(npc, other) < tech.RULES["npc.2"]:
-                return None
-        strap = self._strap(net, x)
+        strap = self._strap(net, x, row)
         poly = self._pad_poly(x, y, strap)
         if (min(r[0] for r in poly) < tech.EDGE_CLEAR["poly"]
                 or max(r[2] for r in poly) > width - tech.EDGE_CLEAR["poly"]):
@@ -353,13 +407,13 @@ class Stack:
             site = self._place(request)
             if site is None:
                 return request
-            self.sites[request.net] = site
+            self.sites[request.key] = site
         return None
 
     def _place(self, request):
-        net, y, tie = request.net, request.y, request.tie
+        net, y, tie, row = request.net, request.y, request.tie, request.row
         check_contact_height(self.cell, net, y)
-        gates = sorted(x for x, nets in self._by_x("gates").items() if net in nets.values())
+        gates = self._gates(net, row)
         if not gates:
             raise LayoutError(f"{self.cell}: no gate of {net} for its contact")
         columns = self._by_x("columns")
@@ -370,12 +424,12 @@ class Stack:
                     index in self.wide for row in (self.n, self.p)
                     for index, gate in enumerate(row.gates) if gate[0] == x):
                 remedy = "wide-pitch"
-            return Site(net, remedy, x, y, tie, self._strap(net, x))
+            return Site(net, remedy, x, y, tie, self._strap(net, x, row))
 
         # a gate line with clear neighbours
         lines = [] if tie else gates
         for x in lines:
-            if x == self._inside(x) and self._fits(net, x, y, tie, li1) == []:
+            if x == self._inside(x) and self._fits(net, x, y, tie, li1, row) == []:
                 return site("gate-line", x)
 
         # the channel x of a column whose li1 stays in its rows
@@ -387,7 +441,7 @@ class Stack:
             if min(abs(x - gate) for gate in gates) > tech.WIDE_PITCH // 2:
                 continue
             x = self._inside(x)
-            if self._fits(net, x, y, tie, li1) == []:
+            if self._fits(net, x, y, tie, li1, row) == []:
                 return site("supply-column", x)
 
         # branches jogged around the pad, then branches moved to met1
@@ -395,13 +449,13 @@ class Stack:
             for x in lines:
                 if x != self._inside(x):
                     continue
-                conflicts = self._fits(net, x, y, tie, li1)
+                conflicts = self._fits(net, x, y, tie, li1, row)
                 if not conflicts or any(shape[2] is None for shape in conflicts):
                     continue
                 moved = sorted({(shape[0], shape[2]) for shape in conflicts})
                 if remedy == "jog" and self._try_jogs(net, x, y, moved):
                     return site("jog", x)
-                if remedy == "met1-join" and self._try_met1(net, x, y, moved, columns):
+                if remedy == "met1-join" and self._try_met1(net, x, y, moved, columns, row):
                     return site("met1-join", x)
         return None
 
@@ -428,14 +482,17 @@ class Stack:
                 return False
         return True
 
-    def _try_met1(self, net, x, y, moved, columns):
+    def _try_met1(self, net, x, y, moved, columns, row=None):
+        # a pin keeps its li1 in the channel, where its access points lie
         for branch_net, branch_x in moved:
             nets = columns[branch_x]
             if nets.get("n") != branch_net or nets.get("p") != branch_net:
                 return False
+            if branch_net in self.pins:
+                return False
         saved = set(self.met1)
         self.met1 |= {branch_net for branch_net, _ in moved}
-        if self._fits(net, x, y, None, self._li1()) == []:
+        if self._fits(net, x, y, None, self._li1(), row) == []:
             return True
         self.met1 = saved
         return False
@@ -459,7 +516,21 @@ class Stack:
                 end = self.inner_contact(site.tie, column)
                 Path("li1", [(site.x, site.y), (site.x, end)], net=site.net,
                      cell=self.cell).draw(layout)
+        self._bridge_npc(layout)
         return self
+
+    def _bridge_npc(self, layout):
+        """One npc box over two contacts whose own boxes lie closer than npc.2.
+
+        The box stays in the contact band, so it keeps npc.4 to the gates.
+        """
+        boxes = sorted((site.x - PAD_NPC, site.y - PAD_NPC, site.x + PAD_NPC, site.y + PAD_NPC)
+                       for site in self.sites.values())
+        for index, a in enumerate(boxes):
+            for b in boxes[index + 1:]:
+                if 0 < _gap(a, b) < tech.RULES["npc.2"]:
+                    layout.add("npc.drawing", min(a[0], b[0]), min(a[1], b[1]),
+                               max(a[2], b[2]), max(a[3], b[3]))
 
     def met1_join(self, layout, net, x):
         """met1 from a column's innermost n contact to its innermost p contact."""

@@ -1,0 +1,239 @@
+# ----------------------------------------------------------------------------
+# test_channel.py  Channel router: constraints, doglegs, capacity, bad input
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from huft import tech
+from huft.cells.catalogue import CELLS
+from huft.cells.frame import stacked_cell
+from huft.layout.channel import (JUNCTION_REACH, STATIC, TRACKS, Channel, Net, Option,
+                                 Terminal, stack_nets)
+from huft.layout.shapes import LayoutError
+from huft.layout.stack import Contact
+from huft.layout.wire import Path as Wire
+
+ROOT = Path(__file__).resolve().parents[1]
+ROUTED = ["huft__inv_1", "huft__inv_2", "huft__buf_4", "huft__spbuf_2", "huft__tgmux2_1",
+          "huft__tie_1"]
+
+
+def probe(n, p, contacts=(), pins=()):
+    layout, stack = stacked_cell("huft__probe", n, p, contacts, pins)
+    return layout, stack
+
+
+# ----------------------------------------------------------------------------
+# Constraint graph and doglegs
+# ----------------------------------------------------------------------------
+def test_crossed_columns_make_a_cycle_that_a_dogleg_breaks():
+    # A enters from the n row on the left and the p row on the right, B the reverse
+    layout, stack = probe(["A", "G", "B"], ["B", "G", "A"])
+    channel = Channel(layout, stack, stack_nets(stack))
+    assert channel.find_cycle(["A", "B"], {("A", "B"), ("B", "A")}) == ["A", "B"]
+    channel.route()
+    split = sorted(key for key in channel.placed if "." in key)
+    assert split in (["A.left", "A.right"], ["B.left", "B.right"])
+    left, right = channel.placed[split[0]], channel.placed[split[1]]
+    assert left.dogleg == right.dogleg and left.track != right.track
+    assert 260 < left.dogleg < 680
+
+
+def test_columns_that_do_not_cross_need_no_dogleg():
+    layout, stack = probe(["A", "G", "B"], ["A", "G", "B"])
+    channel = Channel(layout, stack, stack_nets(stack))
+    channel.route()
+    assert all("." not in key for key in channel.placed)
+
+
+def test_constraint_graph_orders_a_top_column_over_a_bottom_one():
+    layout, stack = probe(["A", "G", "VGND"], ["B", "G", "VPWR"])
+    channel = Channel(layout, stack, [Net("A", (Terminal("n", 260), Terminal("pin"))),
+                                      Net("B", (Terminal("p", 260), Terminal("pin")))])
+    parts = next(channel._plans())[0]
+    assert channel.constraint_graph(parts) == {("B", "A")}
+
+
+# ----------------------------------------------------------------------------
+# Capacity
+# ----------------------------------------------------------------------------
+def crossing_stack(count):
+    nets = [f"N{index}" for index in range(count)]
+    n, p = [], []
+    for index, net in enumerate(nets):
+        n += [net, "G"]
+        p += [nets[count - 1 - index], "G"]
+    return probe(n[:-1], p[:-1])
+
+
+def test_channel_one_track_over_capacity_names_cell_and_density():
+    layout, stack = crossing_stack(len(TRACKS) + 1)
+    channel = Channel(layout, stack, stack_nets(stack))
+    with pytest.raises(LayoutError, match=r"huft__probe: channel density 6 at x = \d+ nm "
+                                          r"is over the 5 tracks"):
+        channel.route()
+
+
+def test_channel_at_capacity_passes_the_density_check():
+    layout, stack = crossing_stack(len(TRACKS))
+    channel = Channel(layout, stack, stack_nets(stack))
+    assert channel.density()[0] == len(TRACKS)
+
+
+# ----------------------------------------------------------------------------
+# Junctions on neighbouring tracks (second review, R2)
+# ----------------------------------------------------------------------------
+def junction_option(net, x, number):
+    y = tech.track_y(number)
+    wire = Wire("met1", [(x, y)], net=net, axis="h").via("mcon", x, y)
+    return Option([wire], [(x, number)], [], [])
+
+
+@pytest.fixture
+def empty_channel():
+    layout, stack = probe(["VGND", "A", "VGND", "A", "VGND"],
+                          ["VPWR", "A", "VPWR", "A", "VPWR"])
+    channel = Channel(layout, stack, [])
+    channel.shapes = {"li1": [], "met1": [], "mcon": []}
+    channel.junctions, channel.access, channel.reserved = [], [], []
+    return channel
+
+
+@pytest.mark.parametrize("dx, dj, blocked", [
+    (0, 1, True),                       # one column, neighbouring tracks
+    (0, 2, False),                      # a track between them
+    (JUNCTION_REACH - 5, 1, True),      # just inside the reach
+    (JUNCTION_REACH, 1, False),         # at the reach
+])
+def test_junction_blocks_neighbouring_tracks_of_its_column(empty_channel, dx, dj, blocked):
+    channel = empty_channel
+    channel._push("A", junction_option("A", 690, 5), 0)
+    found = channel._blockers("B", junction_option("B", 690 + dx, 5 + dj))
+    assert bool(found) is blocked
+    if blocked:
+        assert 0 in found
+
+
+def test_junction_blocks_a_neighbouring_access_point(empty_channel):
+    channel = empty_channel
+    channel._push("A", Option([], [], [], [(690, 5)]), 0)
+    assert channel._blockers("B", junction_option("B", 690, 6)) == {0}
+
+
+@pytest.mark.parametrize("cell", ROUTED)
+def test_routed_cells_keep_junctions_of_two_nets_off_neighbouring_tracks(cell):
+    layout = next(c for c in CELLS if c.name == cell).build()
+    cuts = [(r.net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2) for r in layout.on("mcon.drawing")
+            if TRACKS[0] <= (r.y0 + r.y1) // 2 <= TRACKS[-1]]
+    for net, x, y in cuts:
+        for other, other_x, other_y in cuts:
+            if other != net and abs(other_y - y) == tech.TRACK_PITCH:
+                assert abs(other_x - x) >= JUNCTION_REACH, (net, x, y, other, other_x)
+
+
+# ----------------------------------------------------------------------------
+# Gate contacts between branches (second review, R1)
+# ----------------------------------------------------------------------------
+def test_contact_between_two_pin_branches_gets_the_wide_pitch():
+    # A0 and A1 are pins at the cell sides: neither jogs nor moves to met1
+    n = p = ["A0", "S", "Xi", "T", "A1"]
+    _, stack = probe(n, p, [Contact("S", TRACKS[2]), Contact("T", TRACKS[2])],
+                     pins=("A0", "A1", "S", "T"))
+    for net in ("S", "T"):
+        assert stack.sites[net].remedy == "wide-pitch"
+    assert "A0" not in stack.met1 and "A1" not in stack.met1
+
+
+def li1_gap_to_other_nets(layout, box, net):
+    gaps = []
+    for rect in layout.on("li1.drawing"):
+        if rect.net == net or rect.net is None:
+            continue
+        dx = max(box[0] - rect.x1, rect.x0 - box[2], 0)
+        dy = max(box[1] - rect.y1, rect.y0 - box[3], 0)
+        gaps.append((dx * dx + dy * dy) ** 0.5)
+    return min(gaps)
+
+
+@pytest.mark.parametrize("cell", ROUTED)
+def test_every_gate_contact_keeps_li3_to_the_routed_li1(cell):
+    layout = next(c for c in CELLS if c.name == cell).build()
+    for cut in layout.on("licon1.drawing"):
+        if not tech.N_ROW[1] < cut.y0 < tech.P_ROW[0]:
+            continue
+        pads = [r for r in layout.on("li1.drawing") if r.net == cut.net
+                and r.x0 <= cut.x0 and cut.x1 <= r.x1 and r.y0 <= cut.y0 and cut.y1 <= r.y1]
+        assert pads
+        assert li1_gap_to_other_nets(layout, pads[0].box(), cut.net) >= tech.RULES["li.3"]
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def inverter_probe():
+    return probe(["VGND", "A", "Y"], ["VPWR", "A", "Y"], [Contact("A", TRACKS[2])],
+                 pins=("A", "Y"))
+
+
+def test_terminal_named_twice_names_cell_and_net():
+    layout, stack = inverter_probe()
+    nets = [Net("Y", (Terminal("n", 680), Terminal("p", 680), Terminal("n", 680)))]
+    with pytest.raises(LayoutError, match=r"huft__probe: net Y names its n column at 680 twice"):
+        Channel(layout, stack, nets)
+
+
+def test_net_with_one_terminal_names_cell_and_net():
+    layout, stack = inverter_probe()
+    with pytest.raises(LayoutError, match=r"huft__probe: net Y has one terminal"):
+        Channel(layout, stack, [Net("Y", (Terminal("n", 680),))])
+
+
+def test_terminal_that_the_stack_lacks_names_cell_and_net():
+    layout, stack = inverter_probe()
+    with pytest.raises(LayoutError, match=r"huft__probe: net Y has no p column at 260"):
+        Channel(layout, stack, [Net("Y", (Terminal("n", 680), Terminal("p", 260)))])
+
+
+def test_pin_that_no_track_reaches_names_cell_and_net():
+    layout, stack = inverter_probe()
+    # li1 of another net over every track that a pin may take
+    layout.add("li1.drawing", 0, tech.track_y(1) - 200, layout.width, tech.track_y(10) + 200,
+               "Z")
+    channel = Channel(layout, stack, stack_nets(stack, ("A", "Y")))
+    with pytest.raises(LayoutError, match=r"huft__probe: no track reaches a pin for net A"):
+        channel.route()
+
+
+def test_failed_cell_leaves_nothing_in_the_build(tmp_path, monkeypatch):
+    from huft import build
+    from huft.cells import catalogue
+
+    def broken(name="huft__inv_1"):
+        layout, stack = inverter_probe()
+        Channel(layout, stack, [Net("Y", (Terminal("n", 680),))])
+
+    entry = catalogue.BY_NAME["huft__inv_1"]
+    monkeypatch.setitem(catalogue.BY_NAME, "huft__inv_1",
+                        type(entry)(**{**entry.__dict__, "build": broken}))
+    monkeypatch.setattr(build, "BY_NAME", catalogue.BY_NAME)
+    assert build.main(["--out", str(tmp_path), "huft__inv_1"]) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+# ----------------------------------------------------------------------------
+# Determinism
+# ----------------------------------------------------------------------------
+def test_two_builds_write_the_same_bytes(tmp_path):
+    outputs = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        env = {**os.environ, "PYTHONHASHSEED": seed}
+        subprocess.run([sys.executable, "-m", "huft.build", "--out", str(out)] + ROUTED,
+                       cwd=ROOT, env=env, check=True)
+        outputs.append({path.name: path.read_bytes() for path in sorted(out.iterdir())})
+    assert outputs[0].keys() == outputs[1].keys() and len(outputs[0]) == 2 * len(ROUTED)
+    assert outputs[0] == outputs[1]
