@@ -37,18 +37,23 @@ the drawn checks of every listed cell.
        column. Since the template change the stack chooses among the
        remedies of Section 3, T1.
      - ``test_wide_gate_keeps_contact_clear_of_branches``,
-       ``test_contact_between_two_branches_gets_the_wide_pitch``; drc on
-       ``huft__inv_1``, ``huft__inv_2`` and ``huft__buf_4`` in the CI run;
-       the multiplexers and storage cells under ``plan:cell:`` rows
+       ``test_contact_between_two_pin_branches_gets_the_wide_pitch``,
+       ``test_every_gate_contact_keeps_li3_to_the_routed_li1`` (every routed
+       cell, ``huft__tgmux2_1`` among them); drc on every cell in the CI
+       run. The select pair of ``huft__tgmux2_1`` crosses in poly instead
+       of in a free column (template document, Section 8). The one-hot
+       multiplexers and the storage cells stay under ``plan:cell:`` rows.
    * - R2
      - Junctions of two nets on adjacent channel tracks of one column are
        0.17 apart (ct.2 asks 0.19), their met1 pads 0.11 (m1.2 asks 0.14).
      - blocks the release
      - The router's junction blocks the neighbouring tracks of its column;
        at most three junctions in a column.
-     - ``plan:part:channel-router``. The first cells hold two mcon
-       junctions, both in ``huft__buf_4`` on one track in different
-       columns, and pass drc.
+     - ``test_junction_blocks_neighbouring_tracks_of_its_column`` (one
+       column, two tracks apart, and 5 nm inside and at the 0.38 reach),
+       ``test_junction_blocks_a_neighbouring_access_point``,
+       ``test_routed_cells_keep_junctions_of_two_nets_off_neighbouring_tracks``
+       on the six routed cells; drc on them in the CI run
    * - R3
      - Without a buffer cell OpenROAD stops in repair_design (RSZ-0022) and
        clock_tree_synthesis (RSZ-0110).
@@ -108,7 +113,7 @@ the drawn checks of every listed cell.
    * - R11
      - With 18 row cells an ordinary run judges 500 of 666 junctions.
      - note
-     - Written down in the template document, Section 8.
+     - Written down in the template document, Section 9.
      - doc/template.rst; the ten cells of the template give 210 junctions,
        all judged in the CI run
 
@@ -182,7 +187,8 @@ own design review, whose findings are below with what covers each today.
      - ``test_inverter_contact_moves_to_the_supply_column``,
        ``test_branches_jog_around_a_contact_between_them``,
        ``test_branch_at_the_cell_side_moves_to_met1``,
-       ``test_contact_between_two_branches_gets_the_wide_pitch``;
+       ``test_contact_between_two_pin_branches_gets_the_wide_pitch``,
+       ``test_contact_beside_a_one_row_column_keeps_li3_to_its_end``;
        ``test_cell_is_no_wider_than_the_kit_cell`` (``huft__buf_4`` 6 sites);
        drc and lvs on ``huft__buf_4`` in the CI run
    * - T2

@@ -192,7 +192,22 @@ pitch costs 0.26.
 ``huft__inv_1`` and ``huft__inv_2`` take their input contact at the supply
 column. In ``huft__buf_4`` the input node's first column lies at the cell side,
 where its branch can't step aside, so its n and p contacts are joined on met1
-and the input contact stays on its gate.
+and the input contact stays on its gate. A column whose net is a pin of the
+cell is never joined on met1, because its met1 would lie over the pin's own
+access points.
+
+A column that carries a signal in one row only runs li1 from that row to the
+trunk of its net. The stack takes that branch to reach the nearest channel
+track (1.19 from the n row, 2.55 from the p row) and keeps contacts clear of
+it. The router keeps the rest of the branch clear of them.
+
+A cell may also set the placement itself. A gate may be given its own
+distances to its two columns (each 0.21 or more), and the first column may
+lie further in than 0.26. A net may take one gate contact in each row, and a
+net whose n gate and p gate lie apart may be joined by a poly crossing, a
+0.15 poly strap across the channel at a stated height. Two gate contacts whose
+npc boxes lie closer than npc.2 get one npc box over both. The box stays in
+the contact band, so it keeps npc.4 (0.09) to the gates.
 
 5. Contacts
 ===========
@@ -211,7 +226,12 @@ licon on every side and a li1 pad of 0.17 x 0.33.
 =======
 
 Signal pins are on li1 (``li1.pin`` with ``li1.label``), labelled on a track
-crossing. The pin shape is the whole li1 of its net. Every signal pin offers
+crossing. The pin shape is the whole li1 of its net. The router places each
+pin as a li1 run on a vertical track over two or three horizontal tracks,
+in the channel or over its net's own column in a row (y = 0.51 to 3.57), and
+reserves the met1 pads of the run's two end crossings before it lays any
+trunk. The LEF takes a pin net's met1 as an obstruction, so no met1 of the
+cell comes within 0.14 of those pads, not even the pin's own. Every signal pin offers
 at least two access points, which ``make check`` counts from the LEF with
 ``huft.views.access``. An access point is a crossing of x = 0.23 + 0.46 i and
 y = 0.17 + 0.34 j where an mcon fits inside the pin and its met1 pad
@@ -280,18 +300,77 @@ against the neighbours' implants. The table gives the tap's implants.
      - 3.89 to 4.27
      - meets the flipped row's psdm across the power rail
 
-8. Abutment
+8. Channel routing
+==================
+
+Every logic cell is wired by the channel router from a list of nets, each
+with its terminals: the inner contact of its columns in the n and p rows,
+its gate contacts and its pin. A column with one net in both rows takes a
+li1 branch across the channel (stepped aside where the stack jogged it), or
+met1 where the stack joined it. Trunks run on the five channel tracks
+(y = 1.19, 1.53, 1.87, 2.21 and 2.55) between the leftmost and rightmost
+junction of their net. A trunk is drawn on li1 where it keeps li.3 to every
+other net, and on met1 otherwise, with an mcon at each junction. A gate
+contact off its trunk's track is reached along its gate line on li1 or met1.
+
+Tracks are taken in left-edge order under the vertical constraint graph. A
+net that enters a column from the p row lies above a net that enters the
+same column, or one within 0.34, from the n row. A cycle in that graph is
+broken by a dogleg, which splits one net into a left and a right trunk joined
+at a gate line, a supply column or a point between two columns. The
+constraints that the table below lists hold for every placed wire. An option
+that breaks one is refused, and the search goes back to the latest placement
+that caused the refusal. It stops with an error that names the cell and the
+net after 200,000 placements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Constraint
+     - Value
+   * - li1, met1 and mcon to other nets
+     - li.3 0.17, m1.2 0.14, ct.2 0.19
+   * - li1 and met1 to the cell side
+     - 0.085 and 0.07
+   * - a junction to other nets' junctions and access points on the
+       neighbouring track
+     - 0.38 or more apart in x (m1.2 between the pads of two mcon on
+       tracks 0.34 apart)
+   * - met1 to reserved access pads
+     - 0.14, for every net
+   * - gap between metal of one net
+     - filled where it faces along x or y, refused where it is corner to
+       corner
+
+A channel whose nets overlap more than five deep at one x is an error that
+names the cell and the density. So are a net listed twice, a terminal named
+twice, a net with one terminal, a terminal that the stack does not hold and
+a pin that no track reaches. A cell that fails leaves no GDS behind. Two runs
+write the same bytes, whatever Python's hash seed.
+
+``huft__tgmux2_1`` passes A0 and A1 to xi through two pass gates and restores
+X by two inverters. Its select pair crosses, because S_N drives the n gate of
+the A0 pass gate and the p gate of the A1 pass gate. S_N crosses in poly at
+y = 1.70, with one contact on its n gate, and S takes one contact on each of
+its gates. Each pass-gate gate sits between two li1 branches (A0, xi, A1) and
+takes 0.34 to the column on its outer side and 0.46 to xi, so that both gates
+lie on vertical tracks (0.69 and 1.61) and the select pins run along their
+own gate lines.
+
+9. Abutment
 ===========
 
 Sign-off places every pair of row cells side by side in every flip, up to
-500 junctions on an ordinary run and 5,000 with ``--release``. The ten cells
-of this template give 210 junctions in 19 rows (``signoff run
-signoff/huft.toml`` on this build), so an ordinary run judges all of them.
+500 junctions on an ordinary run and 5,000 with ``--release``. The thirteen
+cells built so far give 351 junctions in 23 rows (``signoff run
+signoff/huft.toml`` in the CI run of this build), so an ordinary run judges
+all of them.
 With the 18 row cells of the first release there will be 666 junctions, of
 which an ordinary run judges 500 and the release run all.
 
-9. Cell sizes
-=============
+10. Cell sizes
+==============
 
 The table below gives each cell's width beside the kit cell of the same
 function and drive. HUFT widths are the SIZE lines of the LEF that ``make``
@@ -327,6 +406,24 @@ cell of equal width has 1.5 times its area.
      - ``sky130_fd_sc_hd__buf_4``
      - 6
      - 1.5
+   * - ``huft__spbuf_2``
+     - 6
+     - 2.76
+     - none (the kit has no split buffer)
+     - 
+     - 
+   * - ``huft__tgmux2_1``
+     - 8
+     - 3.68
+     - ``sky130_fd_sc_hd__mux2_1``
+     - 9
+     - 1.33
+   * - ``huft__tie_1``
+     - 3
+     - 1.38
+     - ``sky130_fd_sc_hd__conb_1``
+     - 3
+     - 1.5
    * - ``huft__tap_1``
      - 1
      - 0.46
@@ -351,6 +448,15 @@ cell of equal width has 1.5 times its area.
      - ``sky130_fd_sc_hd__decap_8``
      - 8
      - 1.5
+
+``huft__tgmux2_1`` misses the aim of the multiplexer, which is no more area
+than ``sky130_fd_sc_hd__mux2_1`` (11.26 um2, 6 of our sites). Its content
+ends at 3.57, where 7 sites end at 3.22. At the 0.42 pitch throughout it
+would end at 2.72 and fit 6 sites. Both pass-gate gates lie between two li1
+branches and take the 0.68 pitch (second review, R1), which alone brings it
+to 3.24. Setting the gates on vertical tracks and the first column at 0.35
+adds 0.33 more but no site. signoff/pending holds the goal open with this
+figure.
 
 The decap cells use the logic gate length of 0.15 and as many fingers as fit
 at the 0.42 pitch (three in ``huft__decap_4`` and seven in

@@ -198,6 +198,20 @@ def test_terminal_that_the_stack_lacks_names_cell_and_net():
         Channel(layout, stack, [Net("Y", (Terminal("n", 680), Terminal("p", 260)))])
 
 
+def test_net_listed_twice_names_cell_and_net():
+    layout, stack = inverter_probe()
+    net = Net("Y", (Terminal("n", 680), Terminal("p", 680)))
+    with pytest.raises(LayoutError, match=r"huft__probe: net Y is listed twice"):
+        Channel(layout, stack, [net, net])
+
+
+def test_net_with_two_pins_names_cell_and_net():
+    layout, stack = inverter_probe()
+    nets = [Net("Y", (Terminal("n", 680), Terminal("pin"), Terminal("pin", 690)))]
+    with pytest.raises(LayoutError, match=r"huft__probe: net Y names more than one pin"):
+        Channel(layout, stack, nets)
+
+
 def test_pin_that_no_track_reaches_names_cell_and_net():
     layout, stack = inverter_probe()
     # li1 of another net over every track that a pin may take
@@ -206,6 +220,14 @@ def test_pin_that_no_track_reaches_names_cell_and_net():
     channel = Channel(layout, stack, stack_nets(stack, ("A", "Y")))
     with pytest.raises(LayoutError, match=r"huft__probe: no track reaches a pin for net A"):
         channel.route()
+
+
+def test_search_past_its_count_stops_with_cell_and_net(monkeypatch):
+    from huft.layout import channel
+    monkeypatch.setattr(channel, "SEARCH_LIMIT", 3)
+    with pytest.raises(LayoutError, match=r"huft__tgmux2_1: channel search stopped after 3 "
+                                          r"placements at net \w+"):
+        next(c for c in CELLS if c.name == "huft__tgmux2_1").build()
 
 
 def test_failed_cell_leaves_nothing_in_the_build(tmp_path, monkeypatch):

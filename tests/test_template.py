@@ -5,7 +5,7 @@ import pytest
 
 from huft import rules, tech
 from huft.cells.catalogue import CELLS
-from huft.layout.shapes import LayoutError
+from huft.layout.shapes import CellLayout, LayoutError
 from huft.layout.stack import Contact, Row, Stack
 
 CHANNEL_Y = tech.CHANNEL_TRACKS[2]
@@ -115,6 +115,73 @@ def test_contact_beside_a_one_row_column_keeps_li3_to_its_end(y, remedy):
     p = ["VPWR", "S", "VPWR"]
     stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", y)])
     assert stack.sites["S"].remedy == remedy
+
+
+# ----------------------------------------------------------------------------
+# Placement set by the cell
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("left, fails", [(205, True), (210, False)])
+def test_gate_spacing_below_the_column_distance_is_an_error(left, fails):
+    sequence = ["VGND", "A", "Y"]
+    if fails:
+        with pytest.raises(LayoutError, match=r"huft__probe: gate 0 lies closer than 210 nm"):
+            Row("huft__probe", "n", sequence, 650, wide={0: (left, 460)})
+    else:
+        row = Row("huft__probe", "n", sequence, 650, wide={0: (left, 460)})
+        assert row.column_positions == [260, 260 + left + 460]
+        assert row.gate_positions == [260 + left]
+
+
+def crossed_pair(crossings):
+    n = ["A", "S", "X", "T", "B"]
+    p = ["A", "T", "X", "S", "B"]
+    return Stack("huft__probe", n, p, 650, 1000, crossings=crossings)
+
+
+def test_poly_crossing_joins_the_n_gate_to_the_p_gate():
+    import gdstk
+    stack = crossed_pair([("S", 1700)])
+    shapes = [rect for net, rect in stack._poly() if net == "S"]
+    polygons = [gdstk.rectangle(r[:2], r[2:]) for r in shapes]
+    assert len(gdstk.boolean(polygons, [], "or")) == 1
+    strap = [r for r in shapes if r[1] == 1625 and r[3] == 1775]
+    assert strap == [(395, 1625, 965, 1775)]
+    others = [rect for net, rect in stack._poly() if net == "T"]
+    assert all(r[3] <= 1625 - tech.RULES["poly.2"] or r[1] >= 1775 + tech.RULES["poly.2"]
+               for r in others if r[0] < 965 and r[2] > 395)
+
+
+@pytest.mark.parametrize("net", ["A", "Q"])
+def test_poly_crossing_of_a_net_without_two_gates_is_an_error(net):
+    with pytest.raises(LayoutError, match=rf"huft__probe: a poly crossing of {net} needs"):
+        crossed_pair([(net, 1700)])
+
+
+def test_net_takes_one_contact_in_each_row():
+    n = ["A", "S", "X", "T", "B"]
+    p = ["A", "T", "X", "S", "B"]
+    stack = Stack("huft__probe", n, p, 650, 1000, wide=(0, 1), crossings=[("T", 1700)],
+                  contacts=[Contact("S", tech.CHANNEL_TRACKS[0], row="n"),
+                            Contact("S", tech.CHANNEL_TRACKS[3], row="p")])
+    assert (stack.sites["S.n"].x, stack.sites["S.p"].x) == (600, 1280)
+    with pytest.raises(LayoutError, match=r"asked twice for one net"):
+        Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", 1530, row="n"),
+                                                        Contact("S", 1870, row="n")])
+
+
+@pytest.mark.parametrize("rise, boxes", [(635, 3), (640, 2)])
+def test_close_contacts_share_one_npc_box(rise, boxes):
+    # contacts 0.42 apart: their npc boxes are 0.05 apart in x, so npc.2
+    # holds once they are 0.64 apart in y (0.2746) and not at 0.635 (0.2653)
+    n = ["VGND", "A", "VGND", "B", "VGND"]
+    p = ["VPWR", "A", "VPWR", "B", "VPWR"]
+    low = tech.CHANNEL_TRACKS[1]
+    stack = Stack("huft__probe", n, p, 650, 1000,
+                  contacts=[Contact("A", low), Contact("B", low + rise)])
+    assert (stack.sites["A"].x, stack.sites["B"].x) == (470, 890)
+    layout = CellLayout("huft__probe", stack.width)
+    stack.draw(layout)
+    assert len(layout.on("npc.drawing")) == boxes
 
 
 def test_contact_with_no_place_names_cell_and_net():

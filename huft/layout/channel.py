@@ -126,9 +126,9 @@ class Part:
 @dataclass
 class Option:
     paths: list
-    junctions: list                    # (x, track index) of each mcon in the channel
+    junctions: list                    # (x, track number j) of each mcon
     reserved: list                     # met1 pads of the pin's access points
-    access: list                       # (x, track index) of the pin's access points
+    access: list                       # (x, track number j) of the access points
     pin: tuple = None                  # label place of a pin
     fills: list = field(default_factory=list)    # (layer, rect) closing same-net notches
     layer: str = None
@@ -195,8 +195,8 @@ class Channel:
             if len(net.terminals) < 2:
                 raise LayoutError(f"{self.cell}: net {net.name} has one terminal, so there "
                                   f"is nothing to route")
-            if not any(t.kind != "pin" for t in net.terminals):
-                raise LayoutError(f"{self.cell}: net {net.name} reaches no device")
+            if sum(1 for t in net.terminals if t.kind == "pin") > 1:
+                raise LayoutError(f"{self.cell}: net {net.name} names more than one pin")
         return sorted(nets, key=lambda net: net.name)
 
     # ------------------------------------------------------------------------
@@ -233,14 +233,16 @@ class Channel:
 
     @staticmethod
     def find_cycle(keys, edges):
+        """Sorted keys of the first cycle found by depth-first search, or None."""
         below = {key: sorted(b for a, b in edges if a == key) for key in keys}
         state = {}
 
+        # keys still open are exactly those on the current trail
         def visit(key, trail):
             state[key] = "open"
             for nxt in below[key]:
                 if state.get(nxt) == "open":
-                    return trail[trail.index(nxt):] + [key] if nxt in trail else [nxt, key]
+                    return trail[trail.index(nxt):]
                 if nxt not in state:
                     found = visit(nxt, trail + [nxt])
                     if found:
@@ -289,7 +291,7 @@ class Channel:
         return sorted((x for x in places if low < x < high),
                       key=lambda x: (abs(x - middle), x))
 
-    def _split(self, net, cycle_keys):
+    def _split(self, net):
         """Ways to split a net in a cycle into a left and a right part."""
         terminals = sorted(net.terminals)
         placed = sorted({t.x for t in terminals if t.kind != "pin"})
@@ -307,14 +309,15 @@ class Channel:
         """Sets of parts to route: whole nets, then nets split at doglegs."""
         parts = [Part(net.name, list(net.terminals)) for net in self.nets]
         keys = [part.key for part in parts]
-        cycle = self.find_cycle(keys, self.constraint_graph(parts))
+        edges = self.constraint_graph(parts)
+        cycle = self.find_cycle(keys, edges)
         if cycle is None:
-            yield parts, set()
+            yield parts, edges
             return
         for name in cycle:
             net = next(n for n in self.nets if n.name == name)
             rest = [part for part in parts if part.net != name]
-            for left, right in self._split(net, cycle):
+            for left, right in self._split(net):
                 trial = rest + [left, right]
                 edges = self.constraint_graph(trial)
                 if self.find_cycle([p.key for p in trial], edges) is None:
@@ -453,8 +456,8 @@ class Channel:
     def _pin_options(self, part):
         """Pin runs at the track x nearest the part, each over two or three tracks.
 
-        Runs nearest the metal that the part already holds at that x come
-        first, and runs over another net's gate contact track come last.
+        Two-track runs come first, then runs clear of other nets' gate contact
+        heights, then runs nearest the metal that the part holds at that x.
         """
         places = []
         index = 0
@@ -529,7 +532,6 @@ class Channel:
         net = part.net
         paths = []
         junctions = []          # (x, layer of the metal met there)
-        vias = []               # mcon on the trunk
         done_through = set()
         for terminal in part.terminals:
             if terminal.kind in ("n", "p") and terminal.x in through:
