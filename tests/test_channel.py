@@ -11,8 +11,8 @@ import pytest
 from huft import tech
 from huft.cells.catalogue import CELLS
 from huft.cells.frame import stacked_cell
-from huft.layout.channel import (JUNCTION_REACH, STATIC, TRACKS, Channel, Net, Option,
-                                 Terminal, stack_nets)
+from huft.layout.channel import (JUNCTION_REACH, PAD_ACROSS, PAD_ALONG, STATIC, TRACKS,
+                                 Channel, Net, Option, Terminal, stack_nets)
 from huft.layout.shapes import LayoutError
 from huft.layout.stack import Contact
 from huft.layout.wire import Path as Wire
@@ -82,15 +82,18 @@ def test_channel_at_capacity_passes_the_density_check():
     layout, stack = crossing_stack(len(TRACKS))
     channel = Channel(layout, stack, stack_nets(stack))
     assert channel.density()[0] == len(TRACKS)
+    # five nets that all cross each other find no route, but not for density
+    with pytest.raises(LayoutError) as error:
+        channel.route()
+    assert "density" not in str(error.value)
 
 
 # ----------------------------------------------------------------------------
 # Junctions on neighbouring tracks (second review, R2)
 # ----------------------------------------------------------------------------
 def junction_option(net, x, number):
-    y = tech.track_y(number)
-    wire = Wire("met1", [(x, y)], net=net, axis="h").via("mcon", x, y)
-    return Option([wire], [(x, number)], [], [])
+    """A junction record with no metal, so that only the junction rule can block it."""
+    return Option([], [(x, number)], [], [])
 
 
 @pytest.fixture
@@ -122,6 +125,39 @@ def test_junction_blocks_a_neighbouring_access_point(empty_channel):
     channel = empty_channel
     channel._push("A", Option([], [], [], [(690, 5)]), 0)
     assert channel._blockers("B", junction_option("B", 690, 6)) == {0}
+
+
+def test_access_point_beside_a_junction_is_refused(empty_channel):
+    channel = empty_channel
+    channel._push("A", junction_option("A", 690, 5), 0)
+    assert channel._blockers("B", Option([], [], [], [(690, 6)])) == {0}
+    assert channel._blockers("B", Option([], [], [], [(690, 7)])) == set()
+
+
+def test_met1_beside_a_reserved_pad_is_refused(empty_channel):
+    channel = empty_channel
+    channel.shapes["met1"] = [("A", (600, 1500, 740, 2000), STATIC)]
+    y = tech.track_y(5)
+    near = (690 - PAD_ALONG, y - PAD_ACROSS, 690 + PAD_ALONG, y + PAD_ACROSS)
+    assert channel._blockers("B", Option([], [], [near], [(690, 5)])) == {STATIC}
+    far = tuple(v + 600 if index % 2 == 0 else v for index, v in enumerate(near))
+    assert channel._blockers("B", Option([], [], [far], [(1290, 5)])) == set()
+
+
+def test_gap_along_x_to_own_metal_is_filled(empty_channel):
+    channel = empty_channel
+    channel.shapes["li1"] = [("A", (385, 1705, 555, 2035), STATIC)]
+    run = Wire("li1", [(690, 1530), (690, 1870)], net="A")
+    option = Option([run], [], [], [])
+    assert channel._blockers("A", option) == set()
+    assert option.fills == [("li1", (555, 1705, 605, 1955))]
+
+
+def test_gap_corner_to_corner_to_own_metal_is_refused(empty_channel):
+    channel = empty_channel
+    channel.shapes["li1"] = [("A", (385, 2000, 555, 2200), STATIC)]
+    run = Wire("li1", [(690, 1530), (690, 1870)], net="A")
+    assert channel._blockers("A", Option([run], [], [], [])) == {STATIC}
 
 
 @pytest.mark.parametrize("cell", ROUTED)
@@ -171,6 +207,21 @@ def test_every_gate_contact_keeps_li3_to_the_routed_li1(cell):
         assert li1_gap_to_other_nets(layout, pads[0].box(), cut.net) >= tech.RULES["li.3"]
 
 
+@pytest.mark.parametrize("cell", ROUTED)
+def test_routed_li1_of_each_net_has_no_notch_under_li3(cell):
+    # closing each net's li1 by half of li.3 must add nothing
+    import gdstk
+    layout = next(c for c in CELLS if c.name == cell).build()
+    half = tech.RULES["li.3"] / 2000
+    for net in sorted({r.net for r in layout.on("li1.drawing") if r.net}):
+        shapes = layout.merged("li1.drawing", net)
+        grown = gdstk.offset(shapes, half, join="miter", precision=1e-4)
+        closed = gdstk.offset(grown, -half, join="miter", precision=1e-4)
+        before = sum(p.area() for p in shapes)
+        after = sum(p.area() for p in closed)
+        assert after - before < 1e-6, (net, after - before)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -209,6 +260,29 @@ def test_net_with_two_pins_names_cell_and_net():
     layout, stack = inverter_probe()
     nets = [Net("Y", (Terminal("n", 680), Terminal("pin"), Terminal("pin", 690)))]
     with pytest.raises(LayoutError, match=r"huft__probe: net Y names more than one pin"):
+        Channel(layout, stack, nets)
+
+
+def test_gate_terminal_with_no_contact_there_names_cell_and_net():
+    layout, stack = inverter_probe()
+    nets = [Net("A", (Terminal("gate", 470, TRACKS[2]), Terminal("pin")))]
+    with pytest.raises(LayoutError, match=r"huft__probe: net A has no gate contact at "
+                                          r"\(470, 1870\)"):
+        Channel(layout, stack, nets)
+
+
+def test_supply_net_names_cell_and_net():
+    layout, stack = inverter_probe()
+    nets = [Net("VGND", (Terminal("n", 260), Terminal("pin")))]
+    with pytest.raises(LayoutError, match=r"huft__probe: net VGND is a supply"):
+        Channel(layout, stack, nets)
+
+
+def test_terminal_of_unknown_kind_names_cell_and_net():
+    layout, stack = inverter_probe()
+    nets = [Net("Y", (Terminal("n", 680), Terminal("via", 680)))]
+    with pytest.raises(LayoutError, match=r"huft__probe: net Y has a terminal of unknown "
+                                          r"kind 'via'"):
         Channel(layout, stack, nets)
 
 

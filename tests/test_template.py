@@ -184,6 +184,15 @@ def test_close_contacts_share_one_npc_box(rise, boxes):
     assert len(layout.on("npc.drawing")) == boxes
 
 
+@pytest.mark.parametrize("y, remedy", [(2130, "gate-line"), (2135, "wide-pitch")])
+def test_contact_beside_a_p_row_column_keeps_li3_to_its_end(y, remedy):
+    # the branch ends 85 nm below the last track, at 2465
+    n = ["VGND", "S", "VGND"]
+    p = ["A0", "S", "A1"]
+    stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", y)])
+    assert stack.sites["S"].remedy == remedy
+
+
 def test_contact_with_no_place_names_cell_and_net():
     # the strap from either A gate would cross the B gate
     sequence = ["VGND", "A", "Y", "B", "Z", "A", "VGND"]
