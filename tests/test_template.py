@@ -151,6 +151,17 @@ def test_poly_crossing_joins_the_n_gate_to_the_p_gate():
                for r in others if r[0] < 965 and r[2] > 395)
 
 
+@pytest.mark.parametrize("y, fails", [(tech.CONTACT_BAND[0] - 5, True),
+                                      (tech.CONTACT_BAND[0], False),
+                                      (tech.CONTACT_BAND[1] + 5, True)])
+def test_poly_crossing_outside_the_band_is_an_error(y, fails):
+    if fails:
+        with pytest.raises(LayoutError, match=rf"huft__probe: poly crossing of S at y = {y}"):
+            crossed_pair([("S", y)])
+    else:
+        assert crossed_pair([("S", y)]).crossings == {"S": y}
+
+
 @pytest.mark.parametrize("net", ["A", "Q"])
 def test_poly_crossing_of_a_net_without_two_gates_is_an_error(net):
     with pytest.raises(LayoutError, match=rf"huft__probe: a poly crossing of {net} needs"):

@@ -114,11 +114,11 @@ def stacked_cell(name, n_sequence, p_sequence, contacts=(), pins=(), n_width=N_W
 
 
 def routed_cell(name, n_sequence, p_sequence, contacts, pins, n_width=N_WIDTH,
-                p_width=P_WIDTH, nets=None, **placement):
+                p_width=P_WIDTH, **placement):
     """A stacked cell wired by the channel router, with its pins labelled."""
     layout, stack = stacked_cell(name, n_sequence, p_sequence, contacts, pins, n_width,
                                  p_width, **placement)
-    channel = Channel(layout, stack, nets if nets is not None else stack_nets(stack, pins))
+    channel = Channel(layout, stack, stack_nets(stack, pins))
     channel.route()
     for pin in pins:
         x, low, _ = channel.pins[pin]

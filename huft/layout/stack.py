@@ -209,7 +209,11 @@ class Stack:
             if len(n_gates) != 1 or len(p_gates) != 1 or n_gates[0].x == p_gates[0].x:
                 raise LayoutError(f"{self.cell}: a poly crossing of {net} needs one n gate "
                                   f"and one p gate of it in different places")
-            check_contact_height(self.cell, net, y)
+            # the strap keeps to the band of the gate contacts, clear of both rows
+            low, high = tech.CONTACT_BAND
+            if not low <= y <= high:
+                raise LayoutError(f"{self.cell}: poly crossing of {net} at y = {y} nm lies "
+                                  f"outside the channel band {low} to {high} nm")
 
     def _next_wide(self, net, wide):
         for row in (self.n, self.p):
