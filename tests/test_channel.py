@@ -172,6 +172,43 @@ def test_routed_cells_keep_junctions_of_two_nets_off_neighbouring_tracks(cell):
 
 
 # ----------------------------------------------------------------------------
+# Pin placement on a wide multiplexer
+# ----------------------------------------------------------------------------
+def pass_gate_groups(groups):
+    """Pass-gate pairs as in huft__tgmux2_1, each select with its own pins."""
+    n, p, contacts, pins, spacing = [], [], [], [], {}
+    for group in range(groups):
+        low, high = f"A{2 * group}", f"A{2 * group + 1}"
+        if group:
+            n.append("|")
+            p.append("|")
+        n += [low, f"S{2 * group}", "xi", f"S{2 * group + 1}", high]
+        p += [low, f"S{2 * group}_N", "xi", f"S{2 * group + 1}_N", high]
+        spacing[2 * group] = (340 if group == 0 else 520, 460)
+        spacing[2 * group + 1] = (460, 340)
+        for select in (2 * group, 2 * group + 1):
+            contacts += [Contact(f"S{select}", TRACKS[0], row="n"),
+                         Contact(f"S{select}_N", TRACKS[3], row="p")]
+            pins += [f"S{select}", f"S{select}_N"]
+        pins += [low, high]
+    n += ["|", "xb", "xi", "VGND", "xb", "X"]
+    p += ["|", "xb", "xi", "VPWR", "xb", "X"]
+    contacts += [Contact("xi", TRACKS[3]), Contact("xb", TRACKS[1])]
+    return n, p, contacts, tuple(pins + ["X"]), spacing
+
+
+def test_thirteen_pins_route_within_two_thousand_placements(monkeypatch):
+    # a pin placed far from its own net's metal once cost the whole search
+    from huft.cells.frame import routed_cell
+    from huft.layout import channel
+    monkeypatch.setattr(channel, "SEARCH_LIMIT", 2000)
+    n, p, contacts, pins, spacing = pass_gate_groups(2)
+    layout, _, routed = routed_cell("huft__probe", n, p, contacts, pins,
+                                    first=tech.column_x(1) - 340, wide=spacing)
+    assert set(routed.pins) == set(pins)
+
+
+# ----------------------------------------------------------------------------
 # Gate contacts between branches (second review, R1)
 # ----------------------------------------------------------------------------
 def test_contact_between_two_pin_branches_gets_the_wide_pitch():

@@ -151,15 +151,28 @@ def test_poly_crossing_joins_the_n_gate_to_the_p_gate():
                for r in others if r[0] < 965 and r[2] > 395)
 
 
-@pytest.mark.parametrize("y, fails", [(tech.CONTACT_BAND[0] - 5, True),
-                                      (tech.CONTACT_BAND[0], False),
-                                      (tech.CONTACT_BAND[1] + 5, True)])
-def test_poly_crossing_outside_the_band_is_an_error(y, fails):
+@pytest.mark.parametrize("y", [tech.CONTACT_BAND[0] - 5, tech.CONTACT_BAND[1] + 5])
+def test_poly_crossing_outside_the_band_is_an_error(y):
+    with pytest.raises(LayoutError, match=rf"huft__probe: poly crossing of S at y = {y}"):
+        crossed_pair([("S", y)])
+
+
+@pytest.mark.parametrize("y, fails", [(1295, True), (1300, False)])
+def test_poly_crossing_keeps_poly2_to_the_end_caps_below(y, fails):
+    # T's n gate ends at 1015 (the n row's top and the 0.13 end cap)
     if fails:
-        with pytest.raises(LayoutError, match=rf"huft__probe: poly crossing of S at y = {y}"):
+        with pytest.raises(LayoutError, match=r"poly crossing of S .* within poly.2 of T"):
             crossed_pair([("S", y)])
     else:
         assert crossed_pair([("S", y)]).crossings == {"S": y}
+
+
+def test_poly_crossing_over_another_gate_is_an_error():
+    n = ["A", "S", "X", "G", "Y", "T", "B"]
+    p = ["A", "T", "X", "G", "Y", "S", "B"]
+    with pytest.raises(LayoutError, match=r"huft__probe: poly crossing of S at y = 1700 nm "
+                                          r"comes within poly.2 of G"):
+        Stack("huft__probe", n, p, 650, 1000, crossings=[("S", 1700)])
 
 
 @pytest.mark.parametrize("net", ["A", "Q"])
@@ -180,7 +193,7 @@ def test_net_takes_one_contact_in_each_row():
                                                         Contact("S", 1870, row="n")])
 
 
-@pytest.mark.parametrize("rise, boxes", [(635, 3), (640, 2)])
+@pytest.mark.parametrize("rise, boxes", [(635, 1), (640, 2)])
 def test_close_contacts_share_one_npc_box(rise, boxes):
     # contacts 0.42 apart: their npc boxes are 0.05 apart in x, so npc.2
     # holds once they are 0.64 apart in y (0.2746) and not at 0.635 (0.2653)
@@ -190,9 +203,10 @@ def test_close_contacts_share_one_npc_box(rise, boxes):
     stack = Stack("huft__probe", n, p, 650, 1000,
                   contacts=[Contact("A", low), Contact("B", low + rise)])
     assert (stack.sites["A"].x, stack.sites["B"].x) == (470, 890)
+    assert len(stack.npc_boxes()) == boxes
     layout = CellLayout("huft__probe", stack.width)
     stack.draw(layout)
-    assert len(layout.on("npc.drawing")) == boxes
+    assert len(layout.on("npc.drawing")) == 2 + (boxes == 1)
 
 
 @pytest.mark.parametrize("y, remedy", [(2130, "gate-line"), (2135, "wide-pitch")])
@@ -202,6 +216,20 @@ def test_contact_beside_a_p_row_column_keeps_li3_to_its_end(y, remedy):
     p = ["A0", "S", "A1"]
     stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", y)])
     assert stack.sites["S"].remedy == remedy
+
+
+def test_merged_npc_box_keeps_npc2_to_a_third_box():
+    # q and h merge first; their box then lies 0.18 from m's, so all three merge
+    from huft.layout.stack import Site
+    stack = Stack("huft__probe", *both_rows(["VGND", "A", "VGND"]), 650, 1000)
+    stack.sites = {net: Site(net, "gate-line", x, y, None, ())
+                   for net, x, y in (("m", 470, 1870), ("q", 1020, 1190), ("h", 1570, 1530))}
+    boxes = stack.npc_boxes()
+    assert boxes == [(285, 1005, 1755, 2055)]
+    for index, a in enumerate(boxes):
+        for b in boxes[index + 1:]:
+            gap = max(a[0] - b[2], b[0] - a[2], 0) ** 2 + max(a[1] - b[3], b[1] - a[3], 0) ** 2
+            assert gap == 0 or gap >= tech.RULES["npc.2"] ** 2
 
 
 def test_contact_with_no_place_names_cell_and_net():

@@ -370,10 +370,13 @@ class Channel:
             if layer == "met1":
                 found |= {owner for other, pad, owner in self.reserved
                           if _gap(rect, pad) < CLEAR["met1"]}
-        for path in option.paths:
-            for cut in _mcon_cuts(path):
-                found |= {owner for other, box, owner in self.shapes["mcon"]
-                          if other != net and _gap(cut, box) < CLEAR["mcon"]}
+        # ct.2 holds between any two cuts, of one net or two
+        cuts = sorted({cut for path in option.paths for cut in _mcon_cuts(path)})
+        for index, cut in enumerate(cuts):
+            if any(0 <= _gap(cut, other) < CLEAR["mcon"] for other in cuts[index + 1:]):
+                return {STATIC}
+            found |= {owner for other, box, owner in self.shapes["mcon"]
+                      if box != cut and _gap(cut, box) < CLEAR["mcon"]}
         for pad in option.reserved:
             found |= {owner for other, box, owner in self.shapes["met1"]
                       if _gap(pad, box) < CLEAR["met1"]}
@@ -391,10 +394,10 @@ class Channel:
     def _close_notches(self, net, option):
         """Fills a gap under the spacing between new metal and metal of its own net.
 
-        A gap that faces its neighbour along x or y is filled, which the joined
-        shapes would otherwise leave as a notch. A corner-to-corner gap can't
-        be filled by a rectangle, so the option is refused, and the owners of
-        the metal it meets are returned.
+        A gap whose sides face each other along at least the layer's width is
+        filled, which the joined shapes would otherwise leave as a notch. Any
+        other gap can't be filled by a rectangle, so the option is refused,
+        and the owners of the metal it meets are returned.
         """
         option.fills = []
         new = list(option.rects())
@@ -407,9 +410,11 @@ class Channel:
                     continue
                 x0, x1 = max(rect[0], box[0]), min(rect[2], box[2])
                 y0, y1 = max(rect[1], box[1]), min(rect[3], box[3])
-                if x0 < x1:
+                # a bridge narrower than the layer's width would leave a neck
+                width = tech.WIDTH[layer]
+                if x1 - x0 >= width:
                     fill = (x0, min(rect[3], box[3]), x1, max(rect[1], box[1]))
-                elif y0 < y1:
+                elif y1 - y0 >= width:
                     fill = (min(rect[2], box[2]), y0, max(rect[0], box[0]), y1)
                 else:
                     return {STATIC if owner is None else owner}
@@ -456,8 +461,9 @@ class Channel:
     def _pin_options(self, part):
         """Pin runs at the track x nearest the part, each over two or three tracks.
 
-        Two-track runs come first, then runs clear of other nets' gate contact
-        heights, then runs nearest the metal that the part holds at that x.
+        Runs that meet the metal the part holds at that x come first, then
+        runs clear of the heights of other nets' gate contacts beside that x,
+        then two-track runs before three-track runs.
         """
         places = []
         index = 0
@@ -467,16 +473,17 @@ class Channel:
                 places.append(x)
             index += 1
         places.sort(key=lambda x: (min(abs(x - other) for other in part.xs), x))
-        taken = {t.y for net in self.nets if net.name != part.net
-                 for t in net.terminals if t.kind == "gate"}
         spans = [(low, low + step * tech.TRACK_PITCH) for step in (1, 2)
                  for low in PIN_TRACKS if low + step * tech.TRACK_PITCH <= PIN_TRACKS[-1]]
+        reach = 2 * HALF["li1"] + CLEAR["li1"]
         for x in places[:PIN_PLACES]:
             bottom, top = self._reach(part, x)
+            taken = {t.y for net in self.nets if net.name != part.net for t in net.terminals
+                     if t.kind == "gate" and abs(t.x - x) < reach}
 
             def cost(span):
                 away = max(bottom - span[1], span[0] - top, 0)
-                return (span[1] - span[0], len(set(span) & taken), away, span)
+                return (away, len(set(span) & taken), span[1] - span[0], span)
 
             for low, high in sorted(spans, key=cost):
                 run = Path("li1", [(x, low), (x, high)], net=part.net, cell=self.cell)

@@ -194,6 +194,7 @@ class Stack:
                 raise LayoutError(f"{cell}: no place in the channel for the gate contact "
                                   f"of {failed.net} at y = {failed.y} nm")
             spacing[gate] = (tech.WIDE_PITCH // 2,) * 2
+        self._check_straps()
 
     @property
     def width(self):
@@ -214,6 +215,17 @@ class Stack:
             if not low <= y <= high:
                 raise LayoutError(f"{self.cell}: poly crossing of {net} at y = {y} nm lies "
                                   f"outside the channel band {low} to {high} nm")
+
+    def _check_straps(self):
+        """poly.2 from each crossing strap to the poly of other nets."""
+        shapes = self._poly()
+        for net, y in self.crossings.items():
+            strap = next(rect for other, rect in shapes
+                         if other == net and rect[1] == y - HALF_GATE and rect[3] == y + HALF_GATE)
+            for other, rect in shapes:
+                if other != net and _gap(strap, rect) < tech.RULES["poly.2"]:
+                    raise LayoutError(f"{self.cell}: poly crossing of {net} at y = {y} nm comes "
+                                      f"within poly.2 of {other}")
 
     def _next_wide(self, net, wide):
         for row in (self.n, self.p):
@@ -523,18 +535,38 @@ class Stack:
         self._bridge_npc(layout)
         return self
 
-    def _bridge_npc(self, layout):
-        """One npc box over two contacts whose own boxes lie closer than npc.2.
+    def npc_boxes(self):
+        """npc of the gate contacts, boxes closer than npc.2 merged into one.
 
-        The box stays in the contact band, so it keeps npc.4 to the gates.
+        Merging repeats until no two boxes, merged ones included, lie closer
+        than npc.2. A merged box stays in the contact band, so it keeps npc.4
+        to the gates and licon.13 to the diffusion contacts.
         """
         boxes = sorted((site.x - PAD_NPC, site.y - PAD_NPC, site.x + PAD_NPC, site.y + PAD_NPC)
                        for site in self.sites.values())
-        for index, a in enumerate(boxes):
-            for b in boxes[index + 1:]:
-                if 0 < _gap(a, b) < tech.RULES["npc.2"]:
-                    layout.add("npc.drawing", min(a[0], b[0]), min(a[1], b[1]),
-                               max(a[2], b[2]), max(a[3], b[3]))
+        merged = True
+        while merged:
+            merged = False
+            for index, a in enumerate(boxes):
+                near = [b for b in boxes[index + 1:] if 0 < _gap(a, b) < tech.RULES["npc.2"]]
+                if near:
+                    b = near[0]
+                    boxes.remove(a)
+                    boxes.remove(b)
+                    boxes.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]),
+                                  max(a[3], b[3])))
+                    boxes.sort()
+                    merged = True
+                    break
+        return boxes
+
+    def _bridge_npc(self, layout):
+        """npc over merged contacts; each contact draws its own box."""
+        own = {(site.x - PAD_NPC, site.y - PAD_NPC, site.x + PAD_NPC, site.y + PAD_NPC)
+               for site in self.sites.values()}
+        for box in self.npc_boxes():
+            if box not in own:
+                layout.add("npc.drawing", *box)
 
     def met1_join(self, layout, net, x):
         """met1 from a column's innermost n contact to its innermost p contact."""
