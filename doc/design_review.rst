@@ -239,3 +239,99 @@ band that licon.14 and licon.9 allow at that edge, and the generator refuses
 a contact outside it. The
 kit's nfet_01v8 has no model below W = 0.42, and the transistor primitive
 refuses a narrower nfet.
+
+5. Channel router and multiplexer
+=================================
+
+The channel router, the stack's new placement options and the first
+multiplexer had their own design review. One reviewer got only the plan, the
+issue and the design decisions, and worked the cases below on the kit's
+decks and on test cells built with the generator. The table lists each
+finding with what the project did and what covers it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Two signal columns 0.42 apart (n row ``c [g] b [g] VGND``, p row
+       ``b [g] b [g] VPWR``) put the li1 pads of their licon next to the
+       rail 0.09 apart (li.3 asks 0.17). No built cell has two signal
+       columns side by side, but every series stack (latches, flip-flops,
+       NAND) will.
+     - blocks the release of the storage cells
+     - Neighbouring signal columns sit 0.50 apart, or one of them drops its
+       licon next to the rail, and an internal series node that no other
+       terminal uses takes no contact. Built with the first series stack.
+     - ``plan:rule:series-column-pitch``; drc refuses such a cell today
+   * - V2
+     - Pins placed first ranked their spans by length and by other nets'
+       contact heights anywhere in the cell before their own net's reach.
+       A pass-gate stack with 13 pins found no route in 200,000 placements
+       (101 s).
+     - blocks the one-hot multiplexers
+     - A pin span is ranked by its distance to its own net's metal at that
+       x first, and only other nets' contacts within li1 reach of the pin
+       count against it. The 13-pin stack routed in 305 placements when
+       the test's stack was built once with this generator.
+     - ``test_thirteen_pins_route_within_two_thousand_placements``
+   * - V3
+     - Two npc boxes merged into one box that lies 0.18 from a third
+       contact's box (npc.2 asks 0.27).
+     - blocks the release of a cell with a stepped run of contacts
+     - Boxes merge until no two, merged ones included, are closer than
+       npc.2. A merged box stays in the contact band, so it keeps npc.4 and
+       licon.13.
+     - ``test_merged_npc_box_keeps_npc2_to_a_third_box``,
+       ``test_close_contacts_share_one_npc_box``
+   * - V4
+     - ct.2 was checked only between cuts of two nets, so a dogleg leg on
+       li1 between two met1 sides on neighbouring tracks could place two
+       cuts of one net 0.17 apart (ct.2 asks 0.19).
+     - blocks the release of a cell that takes such a dogleg
+     - ct.2 holds between every two cuts, of one net or two, and between
+       the cuts of one option.
+     - drc on every routed cell in the CI run; no unit test builds such a
+       dogleg (the reviewer could not make the search choose one either)
+   * - V5
+     - Access pads are reserved at the size of an mcon's met1 pad. A
+       via to met2 stacked on an access point has a larger pad, which comes
+       0.121 from a junction 0.38 away on the next track. Access points of
+       two pins are not judged against each other.
+     - degrades the pin access figure
+     - Left open until OpenROAD's pin access on the platform can judge it.
+     - ``plan:check:pin-access-via``
+   * - V6
+     - A poly crossing strap over another net's gate line was accepted.
+     - blocks the release of a cell that does it
+     - The stack refuses a crossing strap within poly.2 of other poly.
+     - ``test_poly_crossing_over_another_gate_is_an_error``,
+       ``test_poly_crossing_keeps_poly2_to_the_end_caps_below``
+   * - V7
+     - A notch fill between two shapes of one net that face each other
+       over 0.055 left a li1 neck narrower than li.1.
+     - note
+     - A fill narrower than the layer's width is refused, and the router
+       tries another option.
+     - ``test_gap_facing_over_less_than_the_width_is_refused``,
+       ``test_routed_li1_of_each_net_has_no_notch_under_li3``
+
+The reviewer also worked these cases and found no fault. The crossing
+strap of ``huft__tgmux2_1`` lies 0.27 from S's poly pads (poly.2 asks 0.21).
+Contacts on the 1.19 track keep npc 0.12 from the n gates and licon 0.22
+from the n diffusion. The LO contact of ``huft__tie_1`` lies exactly 0.11
+from psdm. The extracted ``huft__tgmux2_1`` holds eight devices, and its
+strap adds 0.11 fF from S_N to xi. The junction reach of 0.38 covers every
+orientation of two mcon pads on neighbouring tracks (0.361 to 0.377). Access
+pads on the row tracks keep 0.155 from the rails. Side clearances add up to
+the rules across every flip. ``huft__tie_1`` has no stable wrong state; with
+four gates on each output it settles within 8.1 us at tt and 5.4 us at ff
+after a 10 ns supply ramp. ``huft__spbuf_2`` driving eight multiplexers at
+tt puts X 60 ps behind X_N for a rising A and 20 ps for a falling A.
+Real OpenROAD pin access, latch and flip-flop stacks and the skew at ss and
+ff were not checked.

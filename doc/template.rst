@@ -206,8 +206,10 @@ distances to its two columns (each 0.21 or more), and the first column may
 lie further in than 0.26. A net may take one gate contact in each row, and a
 net whose n gate and p gate lie apart may be joined by a poly crossing, a
 0.15 poly strap across the channel at a stated height. Two gate contacts whose
-npc boxes lie closer than npc.2 get one npc box over both. The box stays in
-the contact band, so it keeps npc.4 (0.09) to the gates.
+npc boxes lie closer than npc.2 get one npc box over both, and boxes merge
+until no two are closer than npc.2. A merged box stays in the contact band,
+so it keeps npc.4 (0.09) to the gates. A crossing strap must keep poly.2
+from the poly of every other net, end caps included.
 
 5. Contacts
 ===========
@@ -313,7 +315,10 @@ junction of their net. A trunk is drawn on li1 where it keeps li.3 to every
 other net, and on met1 otherwise, with an mcon at each junction. A gate
 contact off its trunk's track is reached along its gate line on li1 or met1.
 
-Tracks are taken in left-edge order under the vertical constraint graph. A
+Pins are placed first. A pin's run is ranked by its distance to its own
+net's metal at that x, then by the heights of other nets' gate contacts
+beside it, then by its length. Tracks are taken in left-edge order under the
+vertical constraint graph. A
 net that enters a column from the p row lies above a net that enters the
 same column, or one within 0.34, from the n row. A cycle in that graph is
 broken by a dogleg, which splits one net into a left and a right trunk joined
@@ -329,7 +334,7 @@ net after 200,000 placements.
 
    * - Constraint
      - Value
-   * - li1, met1 and mcon to other nets
+   * - li1 and met1 to other nets, and mcon to every other mcon
      - li.3 0.17, m1.2 0.14, ct.2 0.19
    * - li1 and met1 to the cell side
      - 0.085 and 0.07
@@ -340,8 +345,8 @@ net after 200,000 placements.
    * - met1 to reserved access pads
      - 0.14, for every net
    * - gap between metal of one net
-     - filled where it faces along x or y, refused where it is corner to
-       corner
+     - filled where the two sides face each other over the layer's width
+       or more, refused otherwise
 
 A channel whose nets overlap more than five deep at one x is an error that
 names the cell and the density. So are a net listed twice, a terminal named

@@ -153,6 +153,18 @@ def test_gap_along_x_to_own_metal_is_filled(empty_channel):
     assert option.fills == [("li1", (555, 1705, 605, 1955))]
 
 
+@pytest.mark.parametrize("bottom, refused", [(1955 - 165, True), (1955 - 170, False)])
+def test_gap_facing_over_less_than_the_width_is_refused(empty_channel, bottom, refused):
+    # the run's li1 ends at 1955, so the two face each other over 165 or 170
+    channel = empty_channel
+    channel.shapes["li1"] = [("A", (385, bottom, 555, 2200), STATIC)]
+    run = Wire("li1", [(690, 1530), (690, 1870)], net="A")
+    option = Option([run], [], [], [])
+    assert channel._blockers("A", option) == ({STATIC} if refused else set())
+    if not refused:
+        assert option.fills == [("li1", (555, bottom, 605, 1955))]
+
+
 def test_gap_corner_to_corner_to_own_metal_is_refused(empty_channel):
     channel = empty_channel
     channel.shapes["li1"] = [("A", (385, 2000, 555, 2200), STATIC)]
