@@ -233,9 +233,10 @@ pin as a li1 run on a vertical track over two or three horizontal tracks,
 in the channel or over its net's own column in a row (y = 0.51 to 3.57), and
 reserves the met1 pads of the run's two end crossings before it lays any
 trunk. The LEF takes a pin net's met1 as an obstruction, so no met1 of the
-cell comes within 0.14 of those pads, not even the pin's own. Every signal pin offers
-at least two access points, which ``make check`` counts from the LEF with
-``huft.views.access``. An access point is a crossing of x = 0.23 + 0.46 i and
+cell comes within 0.14 of those pads, not even the pin's own.
+
+Every signal pin offers at least two access points, which ``make check``
+counts from the LEF with ``huft.views.access``. An access point is a crossing of x = 0.23 + 0.46 i and
 y = 0.17 + 0.34 j where an mcon fits inside the pin and its met1 pad
 (0.29 x 0.23) keeps 0.14 from all other met1 of the cell.
 
@@ -318,9 +319,8 @@ contact off its trunk's track is reached along its gate line on li1 or met1.
 Pins are placed first. A pin's run is ranked by its distance to its own
 net's metal at that x, then by the heights of other nets' gate contacts
 beside it, then by its length. Tracks are taken in left-edge order under the
-vertical constraint graph. A
-net that enters a column from the p row lies above a net that enters the
-same column, or one within 0.34, from the n row. A cycle in that graph is
+vertical constraint graph. A net that enters a column from the p row lies
+above a net that enters the same column, or one within 0.34, from the n row. A cycle in that graph is
 broken by a dogleg, which splits one net into a left and a right trunk joined
 at a gate line, a supply column or a point between two columns. The
 constraints that the table below lists hold for every placed wire. An option
@@ -458,7 +458,7 @@ cell of equal width has 1.5 times its area.
 than ``sky130_fd_sc_hd__mux2_1`` (11.26 um2, 6 of our sites). Its content
 ends at 3.57, where 7 sites end at 3.22. At the 0.42 pitch throughout it
 would end at 2.72 and fit 6 sites. Both pass-gate gates lie between two li1
-branches and take the 0.68 pitch (second review, R1), which alone brings it
+branches and take the 0.68 pitch (first review, R1), which alone brings it
 to 3.24. Setting the gates on vertical tracks and the first column at 0.35
 adds 0.33 more but no site. signoff/pending holds the goal open with this
 figure.
