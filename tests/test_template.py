@@ -106,13 +106,14 @@ def test_column_in_one_row_leaves_the_channel_above_its_track_free():
     assert middle - left == tech.GATE_PITCH
 
 
-@pytest.mark.parametrize("y, remedy", [(1605, "wide-pitch"), (1610, "gate-line")])
-def test_contact_beside_a_one_row_column_keeps_li3_to_its_end(y, remedy):
-    # the branch ends 85 nm above the first track, at 1275; the pad reaches
-    # 165 nm below its centre and lies 40 nm away in x, so li.3 holds from
-    # a centre at 1610 (170 nm) and fails at 1605 (169.8 nm)
-    n = ["A0", "S", "A1"]
-    p = ["VPWR", "S", "VPWR"]
+@pytest.mark.parametrize("row, y, remedy", [("n", 1605, "wide-pitch"), ("n", 1610, "gate-line"),
+                                           ("p", 2130, "gate-line"), ("p", 2135, "wide-pitch")])
+def test_contact_beside_a_one_row_column_keeps_li3_to_its_end(row, y, remedy):
+    # an n-row branch ends 85 nm above the first track (1275), a p-row branch
+    # 85 nm below the last (2465); the pad reaches 165 nm from its centre and
+    # lies 40 nm away in x, so li.3 holds at 170 nm and fails at 169.8 nm
+    signal = ["A0", "S", "A1"]
+    n, p = (signal, ["VPWR", "S", "VPWR"]) if row == "n" else (["VGND", "S", "VGND"], signal)
     stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", y)])
     assert stack.sites["S"].remedy == remedy
 
@@ -207,15 +208,6 @@ def test_close_contacts_share_one_npc_box(rise, boxes):
     layout = CellLayout("huft__probe", stack.width)
     stack.draw(layout)
     assert len(layout.on("npc.drawing")) == 2 + (boxes == 1)
-
-
-@pytest.mark.parametrize("y, remedy", [(2130, "gate-line"), (2135, "wide-pitch")])
-def test_contact_beside_a_p_row_column_keeps_li3_to_its_end(y, remedy):
-    # the branch ends 85 nm below the last track, at 2465
-    n = ["VGND", "S", "VGND"]
-    p = ["A0", "S", "A1"]
-    stack = Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", y)])
-    assert stack.sites["S"].remedy == remedy
 
 
 def test_merged_npc_box_keeps_npc2_to_a_third_box():

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from huft import tech
-from huft.layout.shapes import LayoutError
+from huft.layout.shapes import LayoutError, gap as _gap
 from huft.layout.stack import SUPPLIES
 from huft.layout.wire import Path
 
@@ -83,15 +83,9 @@ def _mcon_cuts(path):
             for via in path.vias if via.kind == "mcon"]
 
 
-def _pad(x, y):
+def _pad(x, y, net, cell):
     """met1 with an mcon at one point, to join a met1 wire to li1 there."""
-    return Path("met1", [(x, y)], axis="h").via("mcon", x, y)
-
-
-def _gap(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return math.hypot(dx, dy)
+    return Path("met1", [(x, y)], net=net, cell=cell, axis="h").via("mcon", x, y)
 
 
 # ----------------------------------------------------------------------------
@@ -339,20 +333,9 @@ class Channel:
         return shapes
 
     def _least_branches(self):
-        """li1 that each one-row column will hold whatever its track: from its
-        inner contact to the nearest channel track."""
-        found = []
-        for net in self.nets:
-            through = self._through(net.name)
-            for terminal in net.terminals:
-                if terminal.kind not in ("n", "p") or terminal.x in through:
-                    continue
-                start = self.stack.inner_contact(terminal.kind, terminal.x)
-                end = TRACKS[0] if terminal.kind == "n" else TRACKS[-1]
-                path = Path("li1", [(terminal.x, start), (terminal.x, end)], net=net.name,
-                            cell=self.cell)
-                found += [(net.name, rect, STATIC) for rect in path.rects()]
-        return found
+        """li1 that each one-row column holds whatever its trunk's track."""
+        return [(net.name, self.stack.least_branch(terminal.kind, terminal.x), STATIC)
+                for net in self.nets for terminal in self._sides(Part(net.name, net.terminals))]
 
     def _blockers(self, net, option):
         """Owners of what keeps an option out; empty where it fits."""
@@ -583,7 +566,7 @@ class Channel:
                 if dogleg_layer != self.placed_layer[part.partner.key]:
                     leg.via("mcon", part.dogleg, other)
                     if dogleg_layer == "li1":
-                        paths.append(self._named(_pad(part.dogleg, other), net))
+                        paths.append(_pad(part.dogleg, other, net, self.cell))
                 paths.append(leg)
                 junctions.append((part.dogleg, dogleg_layer))
 
@@ -608,10 +591,10 @@ class Channel:
                 if met != layer:
                     trunk.via("mcon", x, y)
                     if met == "met1":
-                        paths.append(self._named(_pad(x, y), net))
+                        paths.append(_pad(x, y, net, self.cell))
             paths.append(trunk)
         elif len({met for _, met in junctions}) > 1:
-            paths.append(self._named(_pad(xs[0], y), net))
+            paths.append(_pad(xs[0], y, net, self.cell))
 
         found = set()
         for path in paths:
@@ -619,10 +602,6 @@ class Channel:
                 if via.kind == "mcon" and _number(via.y) is not None:
                     found.add((via.x, _number(via.y)))
         return Option(paths, sorted(found), [], [], layer=layer, track=track)
-
-    def _named(self, path, net):
-        path.net, path.cell = net, self.cell
-        return path
 
     # ------------------------------------------------------------------------
     # Search

@@ -12,6 +12,13 @@ class LayoutError(ValueError):
     """A generator input or result that breaks the template or the kit's rules."""
 
 
+def gap(a, b):
+    """Euclidean distance between two boxes (x0, y0, x1, y1), 0 where they touch."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
 class Rect:
     __slots__ = ("layer", "x0", "y0", "x1", "y1", "net")
 

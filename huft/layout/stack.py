@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from huft import tech
-from huft.layout.shapes import LayoutError
+from huft.layout.shapes import LayoutError, gap as _gap
 from huft.layout.transistor import (PAD_LI, PAD_NPC, PAD_POLY, Transistor,
                                     check_contact_height, gate_contact)
 from huft.layout.wire import Path
@@ -45,12 +45,6 @@ class Site:
     y: int
     tie: str
     strap: tuple
-
-
-def _gap(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
 
 
 def _spacing(cell, wide):
@@ -298,16 +292,22 @@ class Stack:
                     continue
                 if nets.get("n") == net and nets.get("p") == net:
                     rects = self.branch_path(net, x).rects()
-                elif nets.get("n") == net:
-                    # a column in one row reaches at least the nearest track;
-                    # the router keeps it clear of the contacts beyond that
-                    top = tech.CHANNEL_TRACKS[0] + HALF_LI
-                    rects = [(x - HALF_LI, self.strip_end("n", x), x + HALF_LI, top)]
                 else:
-                    bottom = tech.CHANNEL_TRACKS[-1] - HALF_LI
-                    rects = [(x - HALF_LI, bottom, x + HALF_LI, self.strip_end("p", x))]
+                    rects = [self.least_branch("n" if nets.get("n") == net else "p", x)]
                 found += [(net, rect, x) for rect in rects]
         return found
+
+    def least_branch(self, kind, x):
+        """li1 of a column in one row, from its strip to the nearest channel track.
+
+        The branch reaches at least that far whatever its trunk's track; the
+        router keeps the rest of it clear of the contacts.
+        """
+        if kind == "n":
+            top = tech.CHANNEL_TRACKS[0] + HALF_LI
+            return (x - HALF_LI, self.strip_end("n", x), x + HALF_LI, top)
+        bottom = tech.CHANNEL_TRACKS[-1] - HALF_LI
+        return (x - HALF_LI, bottom, x + HALF_LI, self.strip_end("p", x))
 
     def _li1(self):
         shapes = [(net, rect, None) for net, rect in self._strips()] + self._branches()
