@@ -9,7 +9,7 @@ from huft.cells import inverters, multiplexers, physical
 @dataclass(frozen=True)
 class Cell:
     name:      str
-    function:  str
+    functions: tuple                   # (output, Liberty function) pairs
     inputs:    tuple
     outputs:   tuple
     drive:     int
@@ -18,6 +18,7 @@ class Cell:
     lef_class: str
     build:     object = field(repr=False, compare=False)
     supplies:  tuple = ("VGND", "VNB", "VPB", "VPWR")
+    legal:     str = ""                # Liberty expression of the allowed input states
 
     @property
     def ports(self):
@@ -26,23 +27,23 @@ class Cell:
 
 
 CELLS = [
-    Cell("huft__inv_1",    "Y = !A", ("A",), ("Y",), 1, "logic", 3, "CORE", inverters.inverter(1)),
-    Cell("huft__inv_2",    "Y = !A", ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inverter(2)),
-    Cell("huft__buf_4",    "X = A", ("A",), ("X",), 4, "logic", 1, "CORE", inverters.buf_4),
-    Cell("huft__spbuf_2",  "X = A; X_N = !A", ("A",), ("X", "X_N"), 2, "logic", 1, "CORE",
+    Cell("huft__inv_1",    (("Y", "!A"),), ("A",), ("Y",), 1, "logic", 3, "CORE", inverters.inverter(1)),
+    Cell("huft__inv_2",    (("Y", "!A"),), ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inverter(2)),
+    Cell("huft__buf_4",    (("X", "A"),), ("A",), ("X",), 4, "logic", 1, "CORE", inverters.buf_4),
+    Cell("huft__spbuf_2",  (("X", "A"), ("X_N", "!A")), ("A",), ("X", "X_N"), 2, "logic", 1, "CORE",
          inverters.spbuf_2),
-    Cell("huft__tgmux2_1", "X = S ? A1 : A0", ("A0", "A1", "S", "S_N"), ("X",), 1, "logic", 1,
-         "CORE", multiplexers.tgmux2_1),
-    Cell("huft__tie_1",    "HI = 1; LO = 0", (), ("HI", "LO"), 1, "logic", 1, "CORE",
+    Cell("huft__tgmux2_1", (("X", "(A0&S_N) | (A1&S)"),), ("A0", "A1", "S", "S_N"),
+         ("X",), 1, "logic", 1, "CORE", multiplexers.tgmux2_1, legal="S ^ S_N"),
+    Cell("huft__tie_1",    (("HI", "1"), ("LO", "0")), (), ("HI", "LO"), 1, "logic", 1, "CORE",
          physical.tie_1),
-    Cell("huft__tap_1",    "", (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,
+    Cell("huft__tap_1",    (), (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,
          supplies=("VGND", "VPWR")),
-    Cell("huft__fill_1",   "", (), (), 1, "physical", 1, "CORE SPACER", physical.fill(1)),
-    Cell("huft__fill_2",   "", (), (), 2, "physical", 1, "CORE SPACER", physical.fill(2)),
-    Cell("huft__fill_4",   "", (), (), 4, "physical", 1, "CORE SPACER", physical.fill(4)),
-    Cell("huft__fill_8",   "", (), (), 8, "physical", 1, "CORE SPACER", physical.fill(8)),
-    Cell("huft__decap_4",  "", (), (), 4, "physical", 1, "CORE", physical.decap(4)),
-    Cell("huft__decap_8",  "", (), (), 8, "physical", 1, "CORE", physical.decap(8)),
+    Cell("huft__fill_1",   (), (), (), 1, "physical", 1, "CORE SPACER", physical.fill(1)),
+    Cell("huft__fill_2",   (), (), (), 2, "physical", 1, "CORE SPACER", physical.fill(2)),
+    Cell("huft__fill_4",   (), (), (), 4, "physical", 1, "CORE SPACER", physical.fill(4)),
+    Cell("huft__fill_8",   (), (), (), 8, "physical", 1, "CORE SPACER", physical.fill(8)),
+    Cell("huft__decap_4",  (), (), (), 4, "physical", 1, "CORE", physical.decap(4)),
+    Cell("huft__decap_8",  (), (), (), 8, "physical", 1, "CORE", physical.decap(8)),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# __main__.py  Liberty for every corner from the extracted netlists
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from huft.build import write_atomic
+from huft.cells.catalogue import BY_NAME, CELLS
+from huft.characterize import bench, corners, liberty, runner, tables
+
+
+def tasks_for(cells, corner_list, netlists, work):
+    tasks = []
+    for corner in corner_list:
+        for cell in cells:
+            if not cell.inputs:
+                continue
+            for run in bench.plan(cell, corner, netlists[cell.name],
+                                  netlists.get(bench.DRIVER)):
+                tasks.append((runner.timing_run, (run, work)))
+        entries = bench.leakage_entries(cells, netlists)
+        tasks.append((runner.leakage_run, (entries, corner, netlists, work)))
+    return tasks
+
+
+def merge(outcomes):
+    figures = {}
+    for outcome in outcomes:
+        if outcome.group == "leakage":
+            for cell, found in outcome.figures.items():
+                figures.setdefault((outcome.corner, cell), tables.Figures()).leakage.update(
+                    found.leakage)
+            continue
+        merged = figures.setdefault((outcome.corner, outcome.cell), tables.Figures())
+        merged.timing.update(outcome.figures.timing)
+        merged.charge.update(outcome.figures.charge)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise HUFT cells with ngspice")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--limits", default=str(corners.LIMITS))
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        corner_list = corners.read(args.limits)
+        netlists = {}
+        for cell in CELLS:
+            path = Path(args.extracted) / f"{cell.name}.spice"
+            if not path.exists():
+                raise tables.CharacterizeError(f"{cell.name}: {path} does not exist")
+            netlists[cell.name] = path.resolve()
+        areas = {cell.name: liberty.area_um2(Path(args.lef) / f"{cell.name}.lef")
+                 for cell in CELLS}
+        tasks = tasks_for(CELLS, corner_list, netlists, Path(args.work).resolve())
+        outcomes = runner.run_all(tasks, args.jobs)
+        figures = merge(outcomes)
+        texts = {}
+        for corner in corner_list:
+            views = [liberty.cell_view(cell, figures.get((corner.name, cell.name),
+                                                         tables.Figures()), areas[cell.name])
+                     for cell in CELLS]
+            texts[corner] = liberty.render(corner, views)
+    except (tables.CharacterizeError, corners.CornerError, FileNotFoundError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        print("characterize: no Liberty was written", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner, text in texts.items():
+        write_atomic(out / Path(corner.lib).name, lambda path, text=text: path.write_text(text))
+    for corner in corner_list:
+        mine = [o for o in outcomes if o.corner == corner.name]
+        seconds = sum(o.seconds for o in mine)
+        transients = sum(o.transients for o in mine)
+        print(f"characterize: {corner.name}: {len(mine)} runs, {transients} transients, "
+              f"{seconds:.0f} s of ngspice")
+    print(f"characterize: {len(outcomes)} runs on {args.jobs} workers in "
+          f"{time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# liberty.py  Liberty text from the measured figures
+# ----------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import jinja2
+
+from huft.characterize import bench, tables
+from huft.characterize.logic import CellLogic
+
+MAX_SLEW_NS = 1.5
+SUPPLIES = {
+    "VGND": ("primary_ground", "VNB"),
+    "VNB":  ("pwell", None),
+    "VPB":  ("nwell", None),
+    "VPWR": ("primary_power", "VPB"),
+}
+TEMPLATES = bench.TEMPLATES
+
+
+def _number(value):
+    return f"{value:.7g}"
+
+
+def _conditions(corner):
+    volts = f"{corner.vdd:.2f}".replace(".", "v")
+    temp = int(round(corner.temp))
+    return f"{corner.process}_{'n' if temp < 0 else ''}{abs(temp):03d}C_{volts}"
+
+
+def area_um2(lef):
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", Path(lef).read_text(),
+                      re.MULTILINE)
+    if not match:
+        raise tables.CharacterizeError(f"{lef} gives no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def table(values, loads):
+    """index_1 (slew), index_2 (load) and values, indented for a timing group."""
+    pad = " " * 20
+    rows = [", ".join(_number(v) for v in row) for row in values]
+    lines = [f'{pad}index_1 ("{", ".join(_number(s) for s in bench.SLEWS_NS)}");',
+             f'{pad}index_2 ("{", ".join(_number(c) for c in loads)}");',
+             f'{pad}values ("{rows[0]}", \\']
+    lines += [f'{pad}        "{row}", \\' for row in rows[1:-1]]
+    lines.append(f'{pad}        "{rows[-1]}");')
+    return "\n".join(lines)
+
+
+def cell_view(cell, figures, area):
+    logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
+    loads = bench.loads_pf(cell.drive)
+    leakage = [(logic.when(dict(state)), _number(value))
+               for state, value in figures.leakage.items() if state]
+    if not figures.leakage:
+        raise tables.CharacterizeError(f"{cell.name}: no leakage was measured")
+    mean = sum(figures.leakage.values()) / len(figures.leakage)
+
+    inputs = []
+    for pin in cell.inputs:
+        rise, fall = tables.pin_capacitance(figures, pin)
+        inputs.append({"name": pin, "rise": _number(rise), "fall": _number(fall),
+                       "capacitance": _number(max(rise, fall))})
+
+    arcs = logic.arcs()
+    outputs = []
+    for output, text in cell.functions:
+        timing, power = [], []
+        for arc in (a for a in arcs if a.output == output):
+            entry = {"pin": arc.pin, "sense": arc.sense}
+            for edge, rising in (("rise", True), ("fall", False)):
+                cases = [c for c in arc.cases if c.output_rising == rising]
+                if not cases:
+                    raise tables.CharacterizeError(f"{cell.name}: {arc.pin}->{output} "
+                                                   f"({arc.sense}) has no {edge} case")
+                entry[f"cell_{edge}"] = tables.worst_table(figures, cases, 0, loads)
+                entry[f"{edge}_transition"] = tables.worst_table(figures, cases, 1, loads)
+            timing.append(entry)
+        for pin in dict.fromkeys(a.pin for a in arcs if a.output == output):
+            cases = [c for a in arcs if a.output == output and a.pin == pin for c in a.cases]
+            power.append({"pin": pin,
+                          "rise": tables.worst_table(
+                              figures, [c for c in cases if c.output_rising], 2, loads),
+                          "fall": tables.worst_table(
+                              figures, [c for c in cases if not c.output_rising], 2, loads)})
+        outputs.append({"name": output, "function": text, "timing": timing, "power": power,
+                        "loads": loads, "max_capacitance": _number(loads[-1])})
+
+    supplies = [{"name": s, "type": SUPPLIES[s][0], "bias": SUPPLIES[s][1]
+                 if SUPPLIES[s][1] in cell.supplies else None} for s in cell.supplies]
+    return {"name": cell.name, "area": _number(area), "leakage": leakage,
+            "cell_leakage": _number(mean), "supplies": supplies, "inputs": inputs,
+            "outputs": outputs}
+
+
+def render(corner, views):
+    return TEMPLATES.get_template("library.lib.j2").render(
+        library=corner.library, conditions=_conditions(corner), vdd=_number(corner.vdd),
+        temp=_number(corner.temp), max_slew=_number(MAX_SLEW_NS), cells=views, table=table)

@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# tables.py  Delay, slew, energy and capacitance figures from the runs
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from huft.characterize import waves
+from huft.characterize.bench import SLEWS_NS, START_NS
+
+CAPACITANCE_SLEW = 2                  # 53 ps, the least load
+SETTLED          = 0.02               # of vdd, at the end of every transient
+
+
+class CharacterizeError(RuntimeError):
+    """A run or measurement that gives no usable figure."""
+
+
+@dataclass
+class Figures:
+    """What one cell gives at one corner."""
+    timing:      dict = field(default_factory=dict)   # (pin, output, before, slew, load)
+    charge:      dict = field(default_factory=dict)   # (pin, rising, before) -> fF
+    leakage:     dict = field(default_factory=dict)   # state tuple -> nW
+
+
+def _where(run, point, case=None):
+    slew = SLEWS_NS[point.slew]
+    load = run.loads[point.load]
+    if case is None:
+        moved = "/".join(run.moved)
+        what = f"{moved} from {' '.join(f'{p}={v}' for p, v in point.transition.before)}"
+    else:
+        edge = "rise" if case.rising else "fall"
+        what = f"{case.pin}->{case.output} {edge} from {case.side}"
+    return (f"{run.cell} at {run.corner.name}, arc {what}, slew {slew:g} ns, "
+            f"load {load:g} pF on {point.loaded}")
+
+
+def measure(run, point, wave, figures):
+    """Adds the delays, slews, energy and input charge of one transient."""
+    vdd = run.corner.vdd
+    time = wave["time"]
+    try:
+        cases = [c for pin in run.moved for c in run.logic.cases(pin)
+                 if c.before == point.transition.before and c.output == point.loaded]
+        if not cases:
+            raise waves.MeasureError("no output moves")
+
+        after = dict(point.transition.after())
+        for output, function in run.logic.functions.items():
+            final = function(after) * vdd
+            column = wave.get(f"v({output.lower()})")
+            if column is None:
+                raise waves.MeasureError(f"the record lacks v({output})")
+            if abs(column[-1] - final) > SETTLED * vdd:
+                raise waves.MeasureError(f"{output} ends at {column[-1]:.4g} V, not settled "
+                                         f"at {final:.4g} V")
+
+        supply = -vdd * (wave["i(vvpwr)"] + wave["i(vvpb)"])
+        leakage = supply[0] * (time[-1] - time[0])
+        rising_loads = sum(run.loads[point.load] if o == point.loaded else run.loads[0]
+                           for o, f in run.logic.functions.items()
+                           if f(after) and not f(dict(point.transition.before)))
+        energy_pj = (waves.charge(time, supply) - leakage) * 1e12 - rising_loads * vdd ** 2
+        waves.finite(energy_pj, "the internal energy")
+
+        for case in cases:
+            try:
+                start = waves.crossing(time, wave[f"v({case.pin.lower()})"], vdd / 2,
+                                       case.rising)
+                column = wave[f"v({case.output.lower()})"]
+                end = waves.crossing(time, column, vdd / 2, case.output_rising,
+                                     START_NS * 1e-9)
+                slew = waves.slew(time, column, vdd, case.output_rising)
+            except (KeyError, waves.MeasureError) as error:
+                raise CharacterizeError(f"{_where(run, point, case)}: {error}") from None
+            key = (case.pin, case.output, case.before, point.slew, point.load)
+            figures.timing[key] = (waves.finite((end - start) * 1e9, "the delay"),
+                                   waves.finite(slew * 1e9, "the slew"), energy_pj)
+
+        if point.slew == CAPACITANCE_SLEW and point.load == 0:
+            for pin in run.moved:
+                current = wave.get(f"i(v{pin.lower()})")
+                if current is None:
+                    continue
+                rising = dict(point.transition.before)[pin] == 0
+                charge_fc = abs(waves.charge(time, current)) * 1e15
+                figures.charge[(pin, rising, point.transition.before)] = waves.finite(
+                    charge_fc / vdd, "the input charge")
+    except waves.MeasureError as error:
+        raise CharacterizeError(f"{_where(run, point)}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Worst side states
+# ----------------------------------------------------------------------------
+def worst_table(figures, cases, index, loads):
+    """For each point, the greatest figure (0 delay, 1 slew, 2 energy) over the cases."""
+    table = []
+    for i in range(len(SLEWS_NS)):
+        row = []
+        for j in range(len(loads)):
+            values = []
+            for case in cases:
+                key = (case.pin, case.output, case.before, i, j)
+                if key not in figures.timing:
+                    raise CharacterizeError(f"no figure for {case.pin}->{case.output} "
+                                            f"from {case.side} at slew {SLEWS_NS[i]:g} ns, "
+                                            f"load {loads[j]:g} pF")
+                values.append(figures.timing[key][index])
+            row.append(max(values))
+        table.append(row)
+    return table
+
+
+def pin_capacitance(figures, pin):
+    """Rise and fall capacitance (pF) in the worst side state."""
+    found = {}
+    for rising in (True, False):
+        values = [v for (p, r, _), v in figures.charge.items() if p == pin and r == rising]
+        if not values:
+            raise CharacterizeError(f"no {'rising' if rising else 'falling'} charge "
+                                    f"was measured on {pin}")
+        found[rising] = max(values) * 1e-3
+    return found[True], found[False]
