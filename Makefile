@@ -10,7 +10,13 @@ TIMES  := build/stage-times
 # runs a command and appends its name and seconds to $(TIMES)
 timed = $(2); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exit $$status
 
-.PHONY: all build gds lef views access rules test check clean
+EXTRACT      = signoff extract signoff/huft.toml
+CHARACTERIZE = $(PY) -m huft.characterize --extracted build/extracted --lef build/lef --out build/lib
+SELECT_PATH  = $(PY) -m huft.characterize.path --lib build/lib --extracted build/extracted
+ACCESS       = $(PY) -m huft.views.access build/lef/huft__*.lef
+RULES        = $(PY) -m huft.rules build/gds/huft__*.gds
+
+.PHONY: all build gds lef extract lib path views access rules test check clean
 
 all: views
 
@@ -36,16 +42,27 @@ lef: gds
 
 build: lef
 
+extract: build
+	$(EXTRACT)
+
+lib: extract
+	$(CHARACTERIZE)
+
+# select arcs against a slice-like path, which signoff's arcs can't drive
+path: lib
+	$(SELECT_PATH)
+
 # committed views, refreshed from the build
-views: build
+views: lib
 	cp build/lef/huft__*.lef lef/
+	mkdir -p lib && cp build/lib/huft__*.lib lib/
 
 access: build
-	$(PY) -m huft.views.access build/lef/huft__*.lef
+	$(ACCESS)
 
 # licon.9, which neither sign-off deck judges
 rules: build
-	$(PY) -m huft.rules build/gds/huft__*.gds
+	$(RULES)
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -57,8 +74,11 @@ check:
 	@mkdir -p build && rm -f $(TIMES)
 	@$(call timed,test,$(MAKE) --no-print-directory test)
 	@$(call timed,generate,$(MAKE) --no-print-directory build)
-	@$(call timed,access,$(MAKE) --no-print-directory access)
-	@$(call timed,rules,$(MAKE) --no-print-directory rules)
+	@$(call timed,extract,$(EXTRACT))
+	@$(call timed,characterize,$(CHARACTERIZE))
+	@$(call timed,path,$(SELECT_PATH))
+	@$(call timed,access,$(ACCESS))
+	@$(call timed,rules,$(RULES))
 	@$(call timed,signoff,signoff run signoff/huft.toml)
 
 clean:
