@@ -10,7 +10,7 @@ TIMES  := build/stage-times
 # runs a command and appends its name and seconds to $(TIMES)
 timed = $(2); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exit $$status
 
-.PHONY: all build gds lef views access rules test check clean
+.PHONY: all build gds lef verilog views access rules test check clean
 
 all: views
 
@@ -33,6 +33,11 @@ gds: $(VENV)/installed
 lef: gds
 	rm -rf build/lef
 	$(PY) -m huft.views.lef --gds build/gds --out build/lef
+
+# behavioural models, timed from the tt Liberty
+verilog: $(VENV)/installed
+	rm -rf build/verilog
+	$(PY) -m huft.views.verilog --lib build/lib/huft__tt_025C_1v80.lib --out build/verilog
 
 build: lef
 

@@ -84,6 +84,11 @@ class Expression:
         return ("name", token)
 
     @property
+    def tree(self):
+        """("name", pin), ("const", level), ("!", tree) or (operator, left, right)."""
+        return self._tree
+
+    @property
     def names(self):
         found = []
 
