@@ -12,11 +12,12 @@ timed = $(2); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exi
 
 EXTRACT      = signoff extract signoff/huft.toml
 CHARACTERIZE = $(PY) -m huft.characterize --extracted build/extracted --lef build/lef --out build/lib
+VERILOG      = $(PY) -m huft.views.verilog --lib build/lib/huft__tt_025C_1v80.lib --out build/verilog
 SELECT_PATH  = $(PY) -m huft.characterize.path --lib build/lib --extracted build/extracted
 ACCESS       = $(PY) -m huft.views.access build/lef/huft__*.lef
 RULES        = $(PY) -m huft.rules build/gds/huft__*.gds
 
-.PHONY: all build gds lef extract lib path views access rules test check clean
+.PHONY: all build gds lef extract lib verilog path views access rules test check clean
 
 all: views
 
@@ -48,14 +49,20 @@ extract: build
 lib: extract
 	$(CHARACTERIZE)
 
+# behavioural models, timed from the tt Liberty
+verilog: lib
+	$(VERILOG)
+
 # select arcs against a slice-like path, which signoff's arcs can't drive
 path: lib
 	$(SELECT_PATH)
 
 # committed views, refreshed from the build
-views: lib
+views: verilog
 	cp build/lef/huft__*.lef lef/
-	mkdir -p lib && cp build/lib/huft__*.lib lib/
+	mkdir -p lib verilog
+	cp build/lib/huft__*.lib lib/
+	cp build/verilog/huft__*.v verilog/
 
 access: build
 	$(ACCESS)
@@ -76,6 +83,7 @@ check:
 	@$(call timed,generate,$(MAKE) --no-print-directory build)
 	@$(call timed,extract,$(EXTRACT))
 	@$(call timed,characterize,$(CHARACTERIZE))
+	@$(call timed,verilog,$(VERILOG))
 	@$(call timed,path,$(SELECT_PATH))
 	@$(call timed,access,$(ACCESS))
 	@$(call timed,rules,$(RULES))
