@@ -177,6 +177,7 @@ def simulate(corner, netlists, folder):
             start = waves.crossing(time, wave["v(a)"], vdd / 2, case["rising"])
             end = waves.crossing(time, wave["v(x)"], vdd / 2, x_rises)
             ideal_end = waves.crossing(time, wave["v(x_ideal)"], vdd / 2, x_rises)
+            ideal_slew = waves.slew(time, wave["v(x_ideal)"], vdd, x_rises)
             ideal = {}
             for pin, node, pin_rises in (("S", "v(s_ideal)", case["rising"]),
                                          ("S_N", "v(s_n_ideal)", not case["rising"])):
@@ -184,13 +185,17 @@ def simulate(corner, netlists, folder):
         except (KeyError, waves.MeasureError) as error:
             raise PathError(f"{what}: {error}") from None
         case.update(what=what, x_rises=x_rises, simulated=(end - start) * 1e9,
-                    ideal={pin: value * 1e9 for pin, value in ideal.items()})
+                    ideal={pin: value * 1e9 for pin, value in ideal.items()},
+                    ideal_slew=ideal_slew * 1e9)
     return cases
 
 
-def table_point(library, pin, pin_rises, x_rises):
+def table_point(library, pin, pin_rises, x_rises, kind="cell"):
+    """The tgmux2_1 table entry (cell or transition) that the ideal ramps should meet."""
     sense = "positive_unate" if pin_rises == x_rises else "negative_unate"
-    table = library.table(MUX, pin, "X", sense, f"cell_{'rise' if x_rises else 'fall'}")
+    edge = "rise" if x_rises else "fall"
+    name = f"cell_{edge}" if kind == "cell" else f"{edge}_transition"
+    table = library.table(MUX, pin, "X", sense, name)
     return float(table.values[SLEW_INDEX, LOAD_INDEX]), sense
 
 
@@ -207,13 +212,15 @@ def check_corner(corner, netlists, lib, work):
     lines, misses = [], 0
     for case in simulate(corner, netlists, Path(work) / corner.name / "select_path"):
         for pin, pin_rises in (("S", case["rising"]), ("S_N", not case["rising"])):
-            figure, sense = table_point(library, pin, pin_rises, case["x_rises"])
-            simulated = case["ideal"][pin]
-            error, good = judge(simulated, figure)
-            misses += not good
-            lines.append(f"{case['what']}, {pin}->X ({sense}) on ideal ramps: ngspice "
-                         f"{simulated * 1e3:.1f} ps, table {figure * 1e3:.1f} ps "
-                         f"({error / simulated * 100:+.1f}%) {'ok' if good else 'MISS'}")
+            for kind, simulated in (("cell", case["ideal"][pin]), ("transition",
+                                                                    case["ideal_slew"])):
+                figure, sense = table_point(library, pin, pin_rises, case["x_rises"], kind)
+                error, good = judge(simulated, figure)
+                misses += not good
+                what = "delay" if kind == "cell" else "slew"
+                lines.append(f"{case['what']}, {pin}->X {what} ({sense}) on ideal ramps: "
+                             f"ngspice {simulated * 1e3:.1f} ps, table {figure * 1e3:.1f} ps "
+                             f"({error / simulated * 100:+.1f}%) {'ok' if good else 'MISS'}")
         estimated, pin = estimate(library, case["rising"], case["data"])
         error, good = judge(case["simulated"], estimated, optimistic_only=True)
         misses += not good
