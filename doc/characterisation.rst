@@ -1,0 +1,159 @@
+.. ----------------------------------------------------------------------------
+.. characterisation.rst  Liberty and Verilog of the HUFT cells
+.. ----------------------------------------------------------------------------
+
+======================
+HUFT Characterisation
+======================
+
+The Liberty of every HUFT cell is measured by ``huft.characterize`` with
+ngspice on the netlists that ``signoff extract`` writes (Magic, C only). The
+device models are the kit's combined models (``libs.tech/combined``,
+sky130.lib.spice), which are also the models that sign-off simulates with.
+The Verilog models take their function from the cell catalogue and their
+specify delays from the tt Liberty.
+
+1. Corners
+==========
+
+The corners are the specification's, with the kit's corner names, so HUFT and
+sky130_fd_sc_hd figures compare at equal conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 20 35
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Liberty
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - lib/huft__tt_025C_1v80.lib
+   * - ss
+     - ss
+     - 1.60
+     - 100
+     - lib/huft__ss_100C_1v60.lib
+   * - ff
+     - ff
+     - 1.95
+     - -40
+     - lib/huft__ff_n40C_1v95.lib
+
+2. Conditions
+=============
+
+Delays are taken between the 50% points of the input and the output, and
+transitions between 20% and 80% of VDD. The input is a straight ramp from
+rail to rail, so a table slew of 10 ps is a ramp of 16.7 ps. Inputs that do
+not move sit at a rail on an ideal source, except in the select arcs of
+Section 4. The swept output is loaded by a capacitor, and any other output of
+the cell by the smallest table load.
+
+Every transient starts from the operating point of its input state and runs
+until all outputs have settled within 2% of VDD. A transient that ends
+unsettled, a crossing that does not happen, a record that ngspice did not
+write, a value that is not a finite number and any ngspice error stop the
+characterisation with the cell, corner and arc named, and no Liberty file is
+written. ngspice runs with gear integration, a relative tolerance of 1e-4 and
+a time step of at most 1/200 of the ramp or the settling time, whichever is
+longer.
+
+3. Tables
+=========
+
+Delay, transition and internal energy tables are 7 x 7. The slew index is the
+kit's (0.01 to 1.5 ns). The load index runs geometrically from 0.5 fF to
+0.18 pF for each unit of drive, the largest load of the kit's inv_1, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Cell
+     - Drive
+     - Largest load (pF)
+   * - inv_1, tgmux2_1
+     - 1
+     - 0.18
+   * - inv_2, spbuf_2
+     - 2
+     - 0.36
+   * - buf_4
+     - 4
+     - 0.72
+
+Every table entry is the greatest over the side states that its arc allows.
+The tables of a delay and of its transition are taken separately, so both can
+come from different side states. A select pin that moves both ways (S and S_N
+of tgmux2_1) gets two timing groups, positive and negative unate, as the
+kit's mux2 does. S and S_N are one legal pair (``S ^ S_N``), so they move
+together in every transient, and each pin's delay is taken from its own
+crossing.
+
+The other figures are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - Pin capacitance
+     - charge delivered by the input source over the whole transient, over
+       VDD, at the third slew (53 ps) and the least load, in the worst side
+       state; rise and fall separately, and ``capacitance`` as the greater
+   * - Internal energy
+     - energy from VPWR and VPB over the transient, less the leakage of the
+       starting state over the same time and less C VDD\ :sup:`2` of every
+       load that the output charges; an output of spbuf_2 carries the energy
+       of both paths, because both switch with A
+   * - Leakage
+     - power from every source (supplies and inputs) at the operating point
+       of each legal input state, with gmin of 1e-15 S, so that ngspice's
+       default 1e-12 S does not add to it; ``cell_leakage_power`` is the mean
+
+4. Select arcs
+==============
+
+In a slice the data pins of a multiplexer are driven by cell outputs, and the
+charge that the select switch draws from them slows the select arc (second
+review, case 2). The select arcs of tgmux2_1 are therefore measured with A0
+and A1 driven by inv_1, whose inputs sit at the opposite level on their own
+supply. The data arcs (A0 and A1 to X) keep ideal sources.
+
+Sign-off's ``arcs`` drives every side input from an ideal source, so it finds
+the select delays faster than the tables. These items stay open in
+signoff/pending with a ``tool:`` reason, and ``huft.characterize.path``
+stands in for them in ``make check``. At every corner it simulates, in one
+deck:
+
+- a tgmux2_1 on ideal S and S_N ramps at the third slew, with A0 and A1
+  driven by inv_1 and X loaded by the fourth table load, whose delay and
+  transition from S and from S_N must lie within 5% or 2 ps of the table
+  entry, as ``arcs`` asks of any arc;
+- a slice-like path of spbuf_2 driving S and S_N, inv_1 on A0 and A1 and an
+  inv_1 on X, whose delay from spbuf_2's input to X must not exceed the sum
+  of the table delays through the later of S and S_N by more than that
+  tolerance.
+
+The figures of the run named below are listed in Section 6.
+
+5. Verilog
+==========
+
+verilog/CELL.v holds one module for each cell, with the ports in the order
+of the LEF and the schematic. The function comes from the cell catalogue,
+never from the layout or from Liberty's function text. Outside the legal
+states (tgmux2_1 with S equal to S_N) the output is x. Each arc's specify
+delay is the tt Liberty's ``cell_rise`` and ``cell_fall`` at the third slew
+(53 ps) and the third load, and a select pin takes the greater of its two
+timing groups. The point is written in the first lines of every file.
+
+6. Figures
+==========
