@@ -10,7 +10,7 @@ TIMES  := build/stage-times
 # runs a command and appends its name and seconds to $(TIMES)
 timed = $(2); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exit $$status
 
-.PHONY: all build gds lef views access rules test check clean
+.PHONY: all build gds lef views access rules extract test check clean
 
 all: views
 
@@ -47,10 +47,16 @@ access: build
 rules: build
 	$(PY) -m huft.rules build/gds/huft__*.gds
 
+# netlists that tests/test_decap.py simulates, as sign-off extracts them
+DECAPS := huft__decap_4 huft__decap_8
+extract: $(VENV)/installed
+	$(PY) -m huft.build --out build/gds $(DECAPS)
+	signoff extract signoff/huft.toml $(DECAPS)
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test: $(VENV)/installed
+test: extract
 	$(PY) -m pytest -q
 
 check:
