@@ -74,7 +74,8 @@ rules: build
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test: $(VENV)/installed
+# tests/test_decap.py simulates the extracted decap netlists
+test: extract
 	$(PY) -m pytest -q
 
 check:
