@@ -116,7 +116,15 @@ The other figures are defined as follows.
    * - Leakage
      - power from every source (supplies and inputs) at the operating point
        of each legal input state, with gmin of 1e-15 S, so that ngspice's
-       default 1e-12 S does not add to it; ``cell_leakage_power`` is the mean
+       default 1e-12 S does not add to it; ``cell_leakage_power`` is the mean.
+       A cell with no off device (tie_1, decap, tap, fill) reads within
+       1e-4 nW of zero either way, and a figure below zero is written as 0;
+       one further below stops the run
+   * - Largest load
+     - ``max_capacitance`` of an output is the load at which its slowest
+       transition table reaches 1.5 ns, ``default_max_transition``, by
+       linear interpolation in load, and never more than the largest table
+       load
 
 4. Select arcs
 ==============

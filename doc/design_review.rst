@@ -153,11 +153,15 @@ simulation. Each is entered with what was done about it.
        adds about 20 ps at ss, which static timing never sees, and ``arcs``
        re-simulates the same optimistic condition.
      - degrades timing
-     - The characteriser will drive the data pins of select arcs with
-       inv_1, and one slice select path will be compared with ngspice. If
-       ``arcs`` can't model the driven data pin, the difference goes on a
-       ``tool:`` row.
-     - ``plan:rule:select-arc-drivers``
+     - The characteriser drives A0 and A1 of tgmux2_1 with inv_1 while S
+       and S_N are timed. ``arcs`` drives them from ideal sources and finds
+       the select arcs 5 to 23% faster, so those items stand on two
+       ``tool:`` rows. ``huft.characterize.path`` compares the tables with
+       ngspice at every corner, and times one spbuf_2 to tgmux2_1 path of
+       a slice against them.
+     - ``make check`` (``huft.characterize.path``, and
+       ``tests/test_path.py`` for its limits); the one-hot multiplexers on
+       ``plan:rule:select-arc-drivers``
 
 3. Template change
 ==================

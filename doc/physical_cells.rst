@@ -169,7 +169,7 @@ between 0.8 and 1.6 times 6.108 fF. The measured ratio is 1.41. The window
 spans a factor of 2, so a testbench that reads half or twice its value
 fails. The test also checks that the extracted netlist still holds the
 fingers of the hand calculation, and that a missing netlist or an ngspice
-error fails the run. ``make test`` extracts both decap netlists first.
+error fails the run. ``make test`` extracts every cell first.
 
 5. Measured figures
 ===================

@@ -9,7 +9,7 @@ import pytest
 
 from huft.cells.catalogue import BY_NAME
 from huft.characterize import __main__ as characterize
-from huft.characterize import bench, corners, logic, runner, tables, waves
+from huft.characterize import bench, corners, liberty, logic, runner, tables, waves
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "char_inverter.spice"
@@ -230,7 +230,8 @@ def test_ngspice_error_names_cell_corner_and_arc(tmp_path, monkeypatch):
 @needs_ngspice
 def test_unwritten_record_names_cell_corner_and_arc(tmp_path, monkeypatch):
     run = inverter_run()
-    monkeypatch.setattr(bench, "transient_deck", lambda run: "* no transient\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+    monkeypatch.setattr(bench, "transient_deck",
+                        lambda run: "* no transient\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
     with pytest.raises(tables.CharacterizeError,
                        match="huft__inv_1 at tt, arc A from A=0, slew 0.01 ns.*not written"):
         runner.timing_run(run, tmp_path)
@@ -270,3 +271,81 @@ def test_corner_table_errors(tmp_path):
     (tmp_path / "limits.toml").write_text('kind = "cells"\n')
     with pytest.raises(corners.CornerError, match="no corner"):
         corners.read(tmp_path / "limits.toml")
+
+
+# ----------------------------------------------------------------------------
+# Liberty assembly
+# ----------------------------------------------------------------------------
+def test_rise_and_fall_tables_take_their_own_edges():
+    cell = BY_NAME["huft__inv_1"]
+    inverter = logic.CellLogic(cell.name, cell.inputs, cell.functions)
+    figures = tables.Figures()
+    for case in inverter.cases("A"):
+        # Y rises after A falls: delay 0.3, slew 0.4, energy 0.5; Y falls: 0.1, 0.2, 0.05
+        value = (0.3, 0.4, 0.5) if case.output_rising else (0.1, 0.2, 0.05)
+        for i in range(7):
+            for j in range(7):
+                figures.timing[("A", "Y", case.before, i, j)] = value
+    for rising in (True, False):
+        figures.charge[("A", rising, (("A", 0 if rising else 1),))] = 2.0 if rising else 3.0
+    figures.leakage = {(("A", 0),): 0.001, (("A", 1),): 0.003}
+    view = liberty.cell_view(cell, figures, 5.6304)
+    (output,) = view["outputs"]
+    (arc,) = output["timing"]
+    assert arc["sense"] == "negative_unate"
+    assert arc["cell_rise"][2][2] == 0.3 and arc["rise_transition"][2][2] == 0.4
+    assert arc["cell_fall"][2][2] == 0.1 and arc["fall_transition"][2][2] == 0.2
+    (power,) = output["power"]
+    assert power["rise"][0][0] == 0.5 and power["fall"][0][0] == 0.05
+    (pin,) = view["inputs"]
+    assert (pin["rise"], pin["fall"], pin["capacitance"]) == ("0.002", "0.003", "0.003")
+    assert view["leakage"] == [("!A", "0.001"), ("A", "0.003")]
+    assert view["cell_leakage"] == "0.002"
+
+
+@needs_ngspice
+def test_missing_leakage_figure_names_cell_corner_and_state(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "leakage_deck", lambda entries, corner, netlists:
+                        "* no power\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n"
+                        ".end\n")
+    entries = [{"cell": "huft__inv_1", "ports": (), "state": {"A": 1}}]
+    with pytest.raises(tables.CharacterizeError,
+                       match="huft__inv_1 at tt, leakage in A=1: ngspice printed no figure"):
+        runner.leakage_run(entries, TT, {}, tmp_path)
+
+
+@pytest.mark.parametrize("text, nanowatts", [("4.9e-12", 0.0049), ("-0.99e-13", 0.0),
+                                             ("0", 0.0)])
+def test_leakage_residue_reads_as_none(text, nanowatts):
+    assert runner.leakage_nw(text) == pytest.approx(nanowatts)
+
+
+@pytest.mark.parametrize("text", ["-1.01e-13", "nan", "power"])
+def test_negative_or_garbled_leakage_fails(text):
+    with pytest.raises((ValueError, waves.MeasureError)):
+        runner.leakage_nw(text)
+
+
+# ----------------------------------------------------------------------------
+# Largest load
+# ----------------------------------------------------------------------------
+LOADS = (0.001, 0.01, 0.1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_load_is_where_the_first_table_reaches_the_limit(order):
+    slow = [[0.1, 1.0, 2.0]]               # 1.5 ns half way between 0.01 and 0.1 pF
+    fast = [[0.1, 0.5, 1.7]]               # 1.5 ns at 5/6 of the way
+    found = liberty.max_capacitance([[slow, fast][k] for k in order], LOADS)
+    assert found == pytest.approx(0.055)
+
+
+@pytest.mark.parametrize("last, largest", [(1.499, 0.1), (1.501, 0.1 - 0.09 * 0.001 / 1.001)])
+def test_largest_load_just_either_side_of_the_limit(last, largest):
+    table = [[0.1, 0.5, last]]
+    assert liberty.max_capacitance([table], LOADS) == pytest.approx(largest, rel=1e-6)
+
+
+def test_output_too_slow_at_the_least_load_fails():
+    with pytest.raises(tables.CharacterizeError, match="least load"):
+        liberty.max_capacitance([[[1.6, 2.0, 3.0]]], LOADS)

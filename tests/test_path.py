@@ -65,7 +65,7 @@ def test_estimate_takes_the_later_select_in_both_orders(late, early):
 
 
 def test_missing_liberty_and_garbled_liberty_fail(tmp_path):
-    with pytest.raises(path.PathError, match="does not exist"):
+    with pytest.raises(path.PathError, match="huft__tt_025C_1v80.lib"):
         path.Library(tmp_path / "huft__tt_025C_1v80.lib")
     (tmp_path / "bad.lib").write_text('library ("x") {\n  cell ("a") {\n')
     with pytest.raises(path.PathError, match="bad.lib"):
@@ -74,10 +74,12 @@ def test_missing_liberty_and_garbled_liberty_fail(tmp_path):
 
 def test_missing_table_names_cell_and_arc(tmp_path):
     (tmp_path / "one.lib").write_text(
-        'library ("one") {\n  cell ("huft__tgmux2_1") {\n    pin ("X") {\n'
+        'library ("one") {\n  time_unit : "1ns";\n  cell ("huft__tgmux2_1") {\n'
+        '    pin ("X") {\n'
         '      direction : "output";\n    }\n  }\n}\n')
     library = path.Library(tmp_path / "one.lib")
-    with pytest.raises(path.PathError, match="huft__tgmux2_1 has no cell_rise table for S->X"):
+    with pytest.raises(path.PathError,
+                       match="huft__tgmux2_1 positive_unate timing from S to X is missing"):
         library.table(path.MUX, "S", "X", "positive_unate", "cell_rise")
-    with pytest.raises(path.PathError, match="no cell huft__spbuf_2"):
+    with pytest.raises(path.PathError, match="cell huft__spbuf_2 is missing"):
         library.capacitance(path.BUFFER, "A")

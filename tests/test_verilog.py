@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from huft.cells.catalogue import BY_NAME
+from huft.characterize import reader
 from huft.views import verilog
 
 CASES = Path(__file__).parent / "cases"
@@ -14,7 +15,7 @@ POINT_LIB = CASES / "verilog_point.lib"
 
 @pytest.fixture(scope="module")
 def library():
-    return verilog.read_liberty(POINT_LIB)
+    return reader.read(POINT_LIB)
 
 
 def model(name, library):

@@ -27,11 +27,13 @@ class Cell:
 
 
 CELLS = [
-    Cell("huft__inv_1",    (("Y", "!A"),), ("A",), ("Y",), 1, "logic", 3, "CORE", inverters.inverter(1)),
-    Cell("huft__inv_2",    (("Y", "!A"),), ("A",), ("Y",), 2, "logic", 1, "CORE", inverters.inverter(2)),
+    Cell("huft__inv_1",    (("Y", "!A"),), ("A",), ("Y",), 1, "logic", 3, "CORE",
+         inverters.inverter(1)),
+    Cell("huft__inv_2",    (("Y", "!A"),), ("A",), ("Y",), 2, "logic", 1, "CORE",
+         inverters.inverter(2)),
     Cell("huft__buf_4",    (("X", "A"),), ("A",), ("X",), 4, "logic", 1, "CORE", inverters.buf_4),
-    Cell("huft__spbuf_2",  (("X", "A"), ("X_N", "!A")), ("A",), ("X", "X_N"), 2, "logic", 1, "CORE",
-         inverters.spbuf_2),
+    Cell("huft__spbuf_2",  (("X", "A"), ("X_N", "!A")), ("A",), ("X", "X_N"), 2, "logic", 1,
+         "CORE", inverters.spbuf_2),
     Cell("huft__tgmux2_1", (("X", "(A0&S_N) | (A1&S)"),), ("A0", "A1", "S", "S_N"),
          ("X",), 1, "logic", 1, "CORE", multiplexers.tgmux2_1, legal="S ^ S_N"),
     Cell("huft__tie_1",    (("HI", "1"), ("LO", "0")), (), ("HI", "LO"), 1, "logic", 1, "CORE",

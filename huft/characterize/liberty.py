@@ -49,6 +49,22 @@ def table(values, loads):
     return "\n".join(lines)
 
 
+def max_capacitance(transitions, loads, limit=MAX_SLEW_NS):
+    """Largest load at which no transition table passes the limit, by linear interpolation."""
+    largest = loads[-1]
+    for table in transitions:
+        for row in table:
+            if row[0] > limit:
+                raise tables.CharacterizeError(f"the transition at the least load, {row[0]:g} ns, "
+                                               f"passes {limit:g} ns")
+            for j in range(1, len(loads)):
+                if row[j] > limit:
+                    share = (limit - row[j - 1]) / (row[j] - row[j - 1])
+                    largest = min(largest, loads[j - 1] + share * (loads[j] - loads[j - 1]))
+                    break
+    return largest
+
+
 def cell_view(cell, figures, area):
     logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
     loads = bench.loads_pf(cell.drive)
@@ -85,8 +101,14 @@ def cell_view(cell, figures, area):
                               figures, [c for c in cases if c.output_rising], 2, loads),
                           "fall": tables.worst_table(
                               figures, [c for c in cases if not c.output_rising], 2, loads)})
+        transitions = [entry[f"{edge}_transition"] for entry in timing
+                       for edge in ("rise", "fall")]
+        try:
+            largest = max_capacitance(transitions, loads)
+        except tables.CharacterizeError as error:
+            raise tables.CharacterizeError(f"{cell.name} {output}: {error}") from None
         outputs.append({"name": output, "function": text, "timing": timing, "power": power,
-                        "loads": loads, "max_capacitance": _number(loads[-1])})
+                        "loads": loads, "max_capacitance": _number(largest)})
 
     supplies = [{"name": s, "type": SUPPLIES[s][0], "bias": SUPPLIES[s][1]
                  if SUPPLIES[s][1] in cell.supplies else None} for s in cell.supplies]

@@ -7,9 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-
-from huft.characterize import bench, corners, runner, tables, waves
+from huft.characterize import bench, corners, reader, runner, tables, waves
 
 SLEW_INDEX   = 2
 SLEW_NS      = bench.SLEWS_NS[SLEW_INDEX]
@@ -28,10 +26,6 @@ class PathError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Liberty tables
 # ----------------------------------------------------------------------------
-def _bare(value):
-    return str(value).strip('"')
-
-
 @dataclass
 class Table:
     slews:  np.ndarray
@@ -54,26 +48,19 @@ class Table:
 
 class Library:
     def __init__(self, path):
-        path = Path(path)
-        if not path.exists():
-            raise PathError(f"{path} does not exist")
+        self.path = Path(path)
         try:
-            self.root = parse_liberty(path.read_text())
-        except Exception as error:          # the parser raises its own grammar errors
-            raise PathError(f"{path} can't be read: {error}") from None
-        self.path = path
-        self.cells = {_bare(c.args[0]): c for c in self.root.get_groups("cell")}
-
-    def _cell(self, name):
-        if name not in self.cells:
-            raise PathError(f"{self.path.name} holds no cell {name}")
-        return self.cells[name]
+            self.root = reader.read(self.path)
+        except reader.LibertyError as error:
+            raise PathError(str(error)) from None
 
     def _pin(self, cell, pin):
-        for group in self._cell(cell).get_groups("pin"):
-            if _bare(group.args[0]) == pin:
-                return group
-        raise PathError(f"{cell} in {self.path.name} has no pin {pin}")
+        try:
+            group = reader.one(self.root.get_groups("cell", cell),
+                               f"{self.path.name}: cell {cell}")
+            return reader.one(group.get_groups("pin", pin), f"{self.path.name}: {cell} pin {pin}")
+        except reader.LibertyError as error:
+            raise PathError(str(error)) from None
 
     def capacitance(self, cell, pin):
         group = self._pin(cell, pin)
@@ -82,16 +69,12 @@ class Library:
         return float(group["capacitance"])
 
     def table(self, cell, pin, output, sense, kind):
-        for timing in self._pin(cell, output).get_groups("timing"):
-            if (_bare(timing["related_pin"]) == pin and
-                    _bare(timing["timing_sense"]) == sense):
-                group = timing.get_group(kind)
-                if group is None:
-                    break
-                return Table(np.array(group.get_array("index_1")[0]),
-                             np.array(group.get_array("index_2")[0]),
-                             np.array(group.get_array("values")))
-        raise PathError(f"{cell} has no {kind} table for {pin}->{output} ({sense})")
+        what = f"{self.path.name}: {cell}"
+        try:
+            timing = reader.timing_group(self._pin(cell, output), pin, output, sense, what)
+            return Table(*reader.table(self.root, timing, kind, f"{what} {pin}->{output}"))
+        except reader.LibertyError as error:
+            raise PathError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ from huft.characterize import bench, tables, waves
 FAILED = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                     r"could not find a valid modelname|unknown (subckt|model)", re.IGNORECASE)
 NUMBER = r"[-+0-9.eE]+"
+RESIDUE_NW = 1e-4                     # a cell with no off device reads this much either way
 
 
 @dataclass
@@ -66,6 +67,14 @@ def timing_run(run, root):
                    len(run.points), figures)
 
 
+def leakage_nw(text):
+    """Printed watts as nW; the solver's residue below zero reads as none."""
+    nanowatts = waves.finite(float(text), "the leakage") * 1e9
+    if nanowatts < -RESIDUE_NW:
+        raise waves.MeasureError(f"the leakage is {nanowatts:.3g} nW, below zero")
+    return max(nanowatts, 0.0)
+
+
 def leakage_run(entries, corner, netlists, root):
     what = f"leakage at {corner.name}"
     folder = Path(root) / corner.name / "leakage"
@@ -80,12 +89,12 @@ def leakage_run(entries, corner, netlists, root):
             raise tables.CharacterizeError(f"{entry['cell']} at {corner.name}, leakage in "
                                            f"{state}: ngspice printed no figure")
         try:
-            watts = waves.finite(float(text), "the leakage")
+            nanowatts = leakage_nw(text)
         except (ValueError, waves.MeasureError) as error:
             raise tables.CharacterizeError(f"{entry['cell']} at {corner.name}, leakage in "
                                            f"{state}: {error}") from None
         figures = outcomes.setdefault(entry["cell"], tables.Figures())
-        figures.leakage[tuple(entry["state"].items())] = watts * 1e9
+        figures.leakage[tuple(entry["state"].items())] = nanowatts
     return Outcome(corner.name, "*", "leakage", time.monotonic() - start, 0, outcomes)
 
 

@@ -6,15 +6,14 @@ import sys
 from pathlib import Path
 
 import jinja2
-from liberty.parser import LibertyParserError, parse_liberty
 
 from huft.build import write_atomic
 from huft.cells.catalogue import CELLS
+from huft.characterize import reader
 from huft.characterize.logic import CellLogic, FunctionError
 
 POINT     = (2, 2)                     # index_1 (slew) and index_2 (load), from 0
 ORDINALS  = ("first", "second", "third", "fourth", "fifth", "sixth", "seventh")
-TIME_UNIT = "1ns"
 ARROWS    = {("positive_unate",): "+=>", ("negative_unate",): "-=>",
              ("negative_unate", "positive_unate"): "=>"}
 TEMPLATE = jinja2.Environment(
@@ -23,86 +22,17 @@ TEMPLATE = jinja2.Environment(
 ).get_template("cell.v.j2")
 
 
-class VerilogError(ValueError):
-    """A Liberty that can't time a cell."""
-
-
 # ----------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------
-def _text(value):
-    return str(getattr(value, "value", value))
-
-
-def read_liberty(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise VerilogError(f"{path}: {error.strerror or error}") from error
-    except UnicodeDecodeError as error:
-        raise VerilogError(f"{path}: not text ({error.reason})") from error
-    try:
-        library = parse_liberty(text)
-    except LibertyParserError as error:
-        line = getattr(error, "line_num", None)
-        where = f" at line {line + 1}" if line is not None else ""
-        raise VerilogError(f"{path}: can't be read{where}: {getattr(error, 'e', error)!r}") \
-            from error
-    if library.group_name != "library":
-        raise VerilogError(f"{path}: holds a {library.group_name} group, not a library")
-    unit = _text(library.get("time_unit", ""))
-    if unit != TIME_UNIT:
-        raise VerilogError(f"{path}: time_unit is {unit or 'missing'}, the models need "
-                           f"{TIME_UNIT}")
-    return library
-
-
-def _one(groups, what):
-    if not groups:
-        raise VerilogError(f"{what} is missing")
-    if len(groups) > 1:
-        raise VerilogError(f"{what} appears {len(groups)} times")
-    return groups[0]
-
-
-def _array(group, key, what):
-    try:
-        return group.get_array(key)
-    except (ValueError, TypeError, AttributeError, AssertionError) as error:
-        raise VerilogError(f"{what}: {key} can't be read ({error})") from error
-
-
 def table_point(library, timing, name, what):
     """A table's value and its slew and load at POINT."""
-    what = f"{what} {name}"
-    table = _one(timing.get_groups(name), what)
-    indices = []
-    for key in ("index_1", "index_2"):
-        source = table
-        if key not in table and table.args:
-            source = _one(library.get_groups("lu_table_template", _text(table.args[0])),
-                          f"{what} template {_text(table.args[0])}")
-        if key not in source:
-            raise VerilogError(f"{what} has no {key}")
-        indices.append(_array(source, key, what).ravel())
-    values = _array(table, "values", what)
-    shape = (len(indices[0]), len(indices[1]))
-    if values.shape != shape:
-        raise VerilogError(f"{what}: values are {values.shape[0]} by "
-                           f"{values.shape[-1]}, the indices {shape[0]} by {shape[1]}")
+    slews, loads, values = reader.table(library, timing, name, what)
     row, column = POINT
-    if row >= shape[0] or column >= shape[1]:
-        raise VerilogError(f"{what}: {shape[0]} by {shape[1]} table has no entry at "
-                           f"{row + 1}, {column + 1}")
-    return float(values[row, column]), float(indices[0][row]), float(indices[1][column])
-
-
-def timing_group(pin_group, arc, what):
-    found = [t for t in pin_group.get_groups("timing")
-             if arc.pin in _text(t.get("related_pin", "")).split()
-             and _text(t.get("timing_sense", "")) == arc.sense]
-    return _one(found, f"{what} {arc.sense} timing from {arc.pin} to {arc.output}")
+    if row >= values.shape[0] or column >= values.shape[1]:
+        raise reader.LibertyError(f"{what} {name}: {values.shape[0]} by {values.shape[1]} "
+                                  f"table has no entry at {row + 1}, {column + 1}")
+    return float(values[row, column]), float(slews[row]), float(loads[column])
 
 
 # ----------------------------------------------------------------------------
@@ -122,7 +52,8 @@ def expression(tree, top=True):
 
 
 def paths(cell, logic, library, source):
-    cell_group = _one(library.get_groups("cell", cell.name), f"{source}: cell {cell.name}")
+    cell_group = reader.one(library.get_groups("cell", cell.name),
+                            f"{source}: cell {cell.name}")
     senses = {}
     for arc in logic.arcs():
         senses.setdefault((arc.pin, arc.output), []).append(arc)
@@ -130,10 +61,10 @@ def paths(cell, logic, library, source):
     found = []
     for (pin, output), arcs in senses.items():
         what = f"{source}: {cell.name}"
-        pin_group = _one(cell_group.get_groups("pin", output), f"{what} pin {output}")
+        pin_group = reader.one(cell_group.get_groups("pin", output), f"{what} pin {output}")
         delays = {"cell_rise": [], "cell_fall": []}
         for arc in arcs:
-            timing = timing_group(pin_group, arc, what)
+            timing = reader.timing_group(pin_group, arc.pin, output, arc.sense, what)
             for name, points in delays.items():
                 points.append(table_point(library, timing, name,
                                           f"{what} {pin}->{output} {arc.sense}"))
@@ -172,10 +103,10 @@ def main(argv=None):
 
     texts = {}
     try:
-        library = read_liberty(args.lib)
+        library = reader.read(args.lib)
         for cell in CELLS:
             texts[cell.name] = cell_text(cell, library, args.lib)
-    except (VerilogError, FunctionError) as error:
+    except (reader.LibertyError, FunctionError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         print("verilog: no model was written", file=sys.stderr)
         return 1
