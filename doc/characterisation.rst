@@ -63,6 +63,13 @@ written. ngspice runs with gear integration, a relative tolerance of 1e-4 and
 a time step of at most 1/200 of the ramp or the settling time, whichever is
 longer.
 
+One ngspice process serves one cell at one corner for one group of inputs
+that move together (A, or S with S_N), and loops over every side state, edge
+and table point after loading the models once. It runs single-threaded in its
+own folder, build/char/CORNER/CELL/GROUP. The leakage of every cell at one
+corner is one more run. A pool with one worker for each core runs them all,
+and the Liberty files are written only after every run has succeeded.
+
 3. Tables
 =========
 
@@ -165,3 +172,44 @@ timing groups. The point is written in the first lines of every file.
 
 6. Figures
 ==========
+
+The figures below come from ``.ci/run`` on a clean clone of commit d1d713e,
+on 8 cores, with the Liberty that is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Runs
+     - 8
+     - 8
+     - 8
+   * - Transients
+     - 1,078
+     - 1,078
+     - 1,078
+   * - ngspice time, summed over runs (s)
+     - 119
+     - 119
+     - 115
+   * - Select delay and transition on ideal ramps, table against ngspice
+     - +0.0 to +0.9%
+     - +0.0 to +0.4%
+     - +0.1 to +1.0%
+   * - Slice path, tables against ngspice
+     - +4.3 to +33.1%
+     - +5.2 to +33.2%
+     - -0.1 to +33.4%
+
+The whole characterisation took 54 s on 8 workers, against the plan's budget
+of 10 minutes. In sign-off's ``arcs`` every delay, transition, capacitance,
+leakage and energy item passed except the select delays and one select
+transition, which lie 5 to 41% above the ideal-source figures (Section 4).
+
+The slice tables overstate the path because they add the later select's
+delay. spbuf_2 drives S through two stages and S_N through one, so S_N
+arrives first, and its pass transistors start the switch before S does.

@@ -155,7 +155,7 @@ simulation. Each is entered with what was done about it.
      - degrades timing
      - The characteriser drives A0 and A1 of tgmux2_1 with inv_1 while S
        and S_N are timed. ``arcs`` drives them from ideal sources and finds
-       the select arcs 5 to 23% faster, so those items stand on two
+       the select arcs 5 to 41% faster, so those items stand on two
        ``tool:`` rows. ``huft.characterize.path`` compares the tables with
        ngspice at every corner, and times one spbuf_2 to tgmux2_1 path of
        a slice against them.
