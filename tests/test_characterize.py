@@ -131,6 +131,7 @@ def test_delay_slew_energy_and_charge_by_hand(rising):
 @pytest.mark.parametrize("column, message", [
     ("v(y)", "lacks v\\(Y\\)"),
     ("v(a)", "A->Y rise"),
+    ("i(vvpb)", "lacks a supply current"),
 ])
 def test_missing_measurement_names_cell_corner_and_arc(column, message):
     run = inverter_run()

@@ -55,7 +55,10 @@ def measure(run, point, wave, figures):
                 raise waves.MeasureError(f"{output} ends at {column[-1]:.4g} V, not settled "
                                          f"at {final:.4g} V")
 
-        supply = -vdd * (wave["i(vvpwr)"] + wave["i(vvpb)"])
+        currents = [wave.get(name) for name in ("i(vvpwr)", "i(vvpb)")]
+        if any(c is None for c in currents):
+            raise waves.MeasureError("the record lacks a supply current")
+        supply = -vdd * (currents[0] + currents[1])
         leakage = supply[0] * (time[-1] - time[0])
         rising_loads = sum(run.loads[point.load] if o == point.loaded else run.loads[0]
                            for o, f in run.logic.functions.items()
