@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from huft.build import write_atomic
-from huft.cells.catalogue import BY_NAME, CELLS
+from huft.cells.catalogue import CELLS
 from huft.characterize import bench, corners, liberty, runner, tables
 
 

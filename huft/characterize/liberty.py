@@ -4,8 +4,6 @@
 import re
 from pathlib import Path
 
-import jinja2
-
 from huft.characterize import bench, tables
 from huft.characterize.logic import CellLogic
 

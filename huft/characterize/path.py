@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
 from huft.characterize import bench, corners, reader, runner, tables, waves
 
 SLEW_INDEX   = 2
