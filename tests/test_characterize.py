@@ -250,7 +250,7 @@ def test_failed_run_writes_no_liberty(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(characterize, "CELLS", [BY_NAME["huft__inv_1"]])
     monkeypatch.setattr(bench, "transient_deck", lambda run: broken)
     monkeypatch.setattr(bench, "leakage_deck", lambda entries, corner, netlists: broken)
-    monkeypatch.setattr(characterize.liberty, "area_um2", lambda lef: 1.0)
+    monkeypatch.setattr(characterize.liberty, "area_um2", lambda lef, cell: 1.0)
     assert characterize.main(["--extracted", str(extracted), "--out", str(out),
                               "--work", str(tmp_path / "work"), "--jobs", "2"]) == 1
     assert "no Liberty was written" in capsys.readouterr().err

@@ -10,6 +10,7 @@ from pathlib import Path
 from huft.build import write_atomic
 from huft.cells.catalogue import CELLS
 from huft.characterize import bench, corners, liberty, runner, tables
+from huft.views import access
 
 
 def tasks_for(cells, corner_list, netlists, work):
@@ -59,7 +60,7 @@ def main(argv=None):
             if not path.exists():
                 raise tables.CharacterizeError(f"{cell.name}: {path} does not exist")
             netlists[cell.name] = path.resolve()
-        areas = {cell.name: liberty.area_um2(Path(args.lef) / f"{cell.name}.lef")
+        areas = {cell.name: liberty.area_um2(Path(args.lef) / f"{cell.name}.lef", cell.name)
                  for cell in CELLS}
         tasks = tasks_for(CELLS, corner_list, netlists, Path(args.work).resolve())
         outcomes = runner.run_all(tasks, args.jobs)
@@ -70,7 +71,8 @@ def main(argv=None):
                                                          tables.Figures()), areas[cell.name])
                      for cell in CELLS]
             texts[corner] = liberty.render(corner, views)
-    except (tables.CharacterizeError, corners.CornerError, FileNotFoundError) as error:
+    except (tables.CharacterizeError, corners.CornerError, access.LefError,
+            FileNotFoundError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         print("characterize: no Liberty was written", file=sys.stderr)
         return 1

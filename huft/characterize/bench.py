@@ -52,6 +52,11 @@ def read_ports(netlist, cell):
     raise FileNotFoundError(f"{netlist} holds no .subckt {cell}")
 
 
+def connect(netlist, cell, nets):
+    """Nets of an instance in the netlist's port order; unnamed ports keep their name."""
+    return tuple(nets.get(port, port.lower()) for port in read_ports(netlist, cell))
+
+
 # ----------------------------------------------------------------------------
 # Plans
 # ----------------------------------------------------------------------------
@@ -126,13 +131,12 @@ def plan(cell, corner, netlist, driver_netlist=None):
         if pin in selects:
             if driver_netlist is None:
                 raise FileNotFoundError(f"{cell.name}: select arcs need the {DRIVER} netlist")
-            driver_ports = read_ports(driver_netlist, DRIVER)
             for data in logic.inputs:
                 if data in selects:
                     continue
                 nets = {"A": f"drive_{data}", "Y": data, "VPWR": "dvdd", "VPB": "dvdd",
                         "VGND": "0", "VNB": "0"}
-                drivers[data] = tuple(nets[p] for p in driver_ports)
+                drivers[data] = connect(driver_netlist, DRIVER, nets)
             if str(driver_netlist) != str(netlist):
                 netlists += (str(driver_netlist),)
         outputs = list(dict.fromkeys(c.output for c in cases))

@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # liberty.py  Liberty text from the measured figures
 # ----------------------------------------------------------------------------
-import re
-from pathlib import Path
-
 from huft.characterize import bench, tables
 from huft.characterize.logic import CellLogic
+from huft.views import access
 
 MAX_SLEW_NS = 1.5
 SUPPLIES = {
@@ -27,12 +25,12 @@ def _conditions(corner):
     return f"{corner.process}_{'n' if temp < 0 else ''}{abs(temp):03d}C_{volts}"
 
 
-def area_um2(lef):
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", Path(lef).read_text(),
-                      re.MULTILINE)
-    if not match:
-        raise tables.CharacterizeError(f"{lef} gives no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+def area_um2(lef, cell):
+    macro = access.read_lef(lef).get(cell)
+    if macro is None or macro["size"] is None:
+        raise tables.CharacterizeError(f"{lef} gives no SIZE of {cell}")
+    width, height = macro["size"]
+    return width * height / 1e6
 
 
 def table(values, loads):
@@ -50,8 +48,8 @@ def table(values, loads):
 def max_capacitance(transitions, loads, limit=MAX_SLEW_NS):
     """Largest load at which no transition table passes the limit, by linear interpolation."""
     largest = loads[-1]
-    for table in transitions:
-        for row in table:
+    for rows in transitions:
+        for row in rows:
             if row[0] > limit:
                 raise tables.CharacterizeError(f"the transition at the least load, {row[0]:g} ns, "
                                                f"passes {limit:g} ns")

@@ -42,9 +42,9 @@ class Table:
         j = min(int(np.searchsorted(self.loads, load, side="right")) - 1, len(self.loads) - 2)
         u = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
         v = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        corners_ = self.values[i:i + 2, j:j + 2]
-        return float((1 - u) * (1 - v) * corners_[0, 0] + u * (1 - v) * corners_[1, 0] +
-                     (1 - u) * v * corners_[0, 1] + u * v * corners_[1, 1])
+        square = self.values[i:i + 2, j:j + 2]
+        return float((1 - u) * (1 - v) * square[0, 0] + u * (1 - v) * square[1, 0] +
+                     (1 - u) * v * square[0, 1] + u * v * square[1, 1])
 
 
 class Library:
@@ -106,11 +106,6 @@ def estimate(library, rising, data):
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-def _ports(netlist, cell, nets):
-    return tuple(nets[port] if port in nets else port.lower()
-                 for port in bench.read_ports(netlist, cell))
-
-
 def deck(corner, netlists):
     instances = [
         ("buffer", BUFFER, {"A": "a", "X": "s", "X_N": "s_n"}),
@@ -123,7 +118,7 @@ def deck(corner, netlists):
         ("data0_ideal", INVERTER, {"A": "d0", "Y": "b0"}),
         ("data1_ideal", INVERTER, {"A": "d1", "Y": "b1"}),
     ]
-    instances = [(name, cell, _ports(netlists[cell], cell, nets))
+    instances = [(name, cell, bench.connect(netlists[cell], cell, nets))
                  for name, cell, nets in instances]
     vdd = corner.vdd
     ramp = SLEW_NS / bench.RAMP_SHARE
