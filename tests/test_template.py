@@ -7,6 +7,7 @@ from huft import rules, tech
 from huft.cells.catalogue import CELLS
 from huft.layout.shapes import CellLayout, LayoutError
 from huft.layout.stack import Contact, Row, Stack
+from huft.layout.transistor import Transistor
 
 CHANNEL_Y = tech.CHANNEL_TRACKS[2]
 
@@ -279,3 +280,40 @@ def test_poly_licon_keeps_licon9_in_every_cell(cell, tmp_path):
 def test_cell_is_no_wider_than_the_kit_cell(cell, sites):
     layout = next(c for c in CELLS if c.name == cell).build()
     assert layout.width == sites * tech.SITE_WIDTH
+
+
+# ----------------------------------------------------------------------------
+# Cell sides
+# ----------------------------------------------------------------------------
+# nwell alone reaches past the sides, so that neighbours' wells merge
+PAST_SIDES = ("nwell.drawing", "nwell.pin")
+
+
+def past_the_sides(layout):
+    return [r for r in layout.rects
+            if r.layer not in PAST_SIDES and (r.x0 < 0 or r.x1 > layout.width)]
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_only_nwell_reaches_past_the_cell_sides(cell):
+    layout = cell.build()
+    assert past_the_sides(layout) == []
+
+
+def test_shape_5nm_past_the_side_is_found():
+    layout = CellLayout("huft__probe", 3 * tech.SITE_WIDTH)
+    layout.add("hvtp.drawing", -5, tech.EDGE, 400, tech.ROW_HEIGHT)
+    layout.add("hvtp.drawing", 900, tech.EDGE, layout.width + 5, tech.ROW_HEIGHT)
+    layout.add("hvtp.drawing", 0, tech.EDGE, layout.width, tech.ROW_HEIGHT)
+    assert [(r.x0, r.x1) for r in past_the_sides(layout)] == [(-5, 400), (900, 1385)]
+
+
+def test_hvtp_of_a_pfet_at_the_first_column_stops_at_the_side():
+    layout = CellLayout("huft__probe", 3 * tech.SITE_WIDTH)
+    gate = tech.FIRST_COLUMN + tech.GATE_TO_COLUMN
+    Transistor("huft__probe", "p", 1000, gate, ("VPWR", "A", "Y")).draw(layout)
+    (hvtp,) = layout.on("hvtp.drawing")
+    diff = layout.on("diff.drawing")[0]
+    # the side, not the 0.18 um enclosure (0.045 um past it) or the diffusion
+    assert (hvtp.x0, diff.x0) == (0, tech.EDGE_CLEAR["diff"])
+    assert hvtp.y1 == tech.P_ROW[1] + tech.RULES["hvtp.4"]

@@ -124,8 +124,11 @@ class Transistor:
         grow = tech.RULES["nsd.5a"]
         layout.add(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
         if self.flavour == "hvt":
+            # Clipped at the cell sides, where the frame's hvtp carries on. An
+            # overhang meets the flipped row's at a row end, 0.11 um apart (hvtp.2).
             grow = tech.RULES["hvtp.4"]
-            layout.add("hvtp.drawing", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+            layout.add("hvtp.drawing", max(x0 - grow, 0), y0 - grow,
+                       min(x1 + grow, layout.width), y1 + grow)
 
         for side, (wanted, net, column) in enumerate(
                 ((self.contacts[0], self.source, self.left_column),

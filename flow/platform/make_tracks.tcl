@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# make_tracks.tcl  Routing tracks of the huft12t platform
+# ----------------------------------------------------------------------------
+# The cells put their pins on li1 crossings of x = 0.23 + 0.46 i and
+# y = 0.17 + 0.34 j, so a 4.08 um row keeps every met1 track of a cell on a
+# track of the block.
+make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
+make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
+make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
+make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
