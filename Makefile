@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 TIMES  := build/stage-times
 
 # runs a command and appends its name and seconds to $(TIMES)
-timed = $(2); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exit $$status
+timed = ( $(2) ); status=$$?; mkdir -p build; echo "$(1) $$SECONDS" >> $(TIMES); exit $$status
 
 EXTRACT      = signoff extract signoff/huft.toml
 CHARACTERIZE = $(PY) -m huft.characterize --extracted build/extracted --lef build/lef --out build/lib
@@ -16,10 +16,33 @@ VERILOG      = $(PY) -m huft.views.verilog --lib build/lib/huft__tt_025C_1v80.li
 SELECT_PATH  = $(PY) -m huft.characterize.path --lib build/lib --extracted build/extracted
 ACCESS       = $(PY) -m huft.views.access build/lef/huft__*.lef
 RULES        = $(PY) -m huft.rules build/gds/huft__*.gds
+PLATFORM     = $(PY) -m huft.flow.platform --out build/platform/huft12t
 
-.PHONY: all build gds lef extract lib verilog path views access rules test check clean
+# rowmix, placed and routed by OpenROAD flow scripts on the huft12t platform
+ROWMIX       = build/flow/rowmix
+ROWMIX_FINAL = $(ROWMIX)/results/huft12t/rowmix/base
+CORES       ?= $(shell nproc)
+ROWMIX_NET   = $(PY) -m huft.blocks.rowmix --out build/blocks/rowmix
+ROWMIX_FLOW  = rm -rf $(ROWMIX) && mkdir -p $(ROWMIX) \
+               && env -u MAKEFLAGS -u MAKELEVEL $(MAKE) --no-print-directory \
+                  -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/rowmix/config.mk \
+                  WORK_HOME=$(CURDIR)/$(ROWMIX) NUM_CORES=$(CORES) > $(ROWMIX).log 2>&1 \
+               || { tail -40 $(ROWMIX).log; exit 1; }; \
+               cp $(ROWMIX_FINAL)/6_final.odb $(ROWMIX_FINAL)/6_final.gds $(ROWMIX)/ \
+               && echo "flow rowmix: $$SECONDS s on $(CORES) cores (budget 300 s on 8)"
+ANTENNA      = ANTENNA_ODB=$(ROWMIX)/6_final.odb ANTENNA_REPORT=$(ROWMIX)/antenna.rpt \
+               ANTENNA_NET=far_in openroad -no_init -exit flow/antenna.tcl > $(ROWMIX)/antenna.log 2>&1 \
+               || { tail -20 $(ROWMIX)/antenna.log; exit 1; }; \
+               $(PY) -m huft.flow.antenna --report $(ROWMIX)/antenna.rpt \
+                  --netlist build/blocks/rowmix/rowmix.v --block rowmix --long-net far_in
+PINS         = $(PY) -m huft.flow.pins $(ROWMIX)/logs/huft12t/rowmix/base/5_2_route.log \
+                  --block rowmix
+TAPS         = $(PY) -m huft.flow.taps --def $(ROWMIX_FINAL)/6_final.def --gds build/gds
 
-all: views
+.PHONY: all build gds lef extract lib verilog path views access rules platform rowmix \
+        test check clean
+
+all: views rowmix
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -72,6 +95,20 @@ rules: build
 	$(RULES)
 
 # ----------------------------------------------------------------------------
+# Platform and blocks
+# ----------------------------------------------------------------------------
+platform: lib
+	$(PLATFORM)
+
+# the flow, then the antenna, pin access and tap checks that sign-off does not make
+rowmix: platform
+	$(ROWMIX_NET)
+	@$(ROWMIX_FLOW)
+	@$(ANTENNA)
+	$(PINS)
+	$(TAPS)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 # tests/test_decap.py simulates the extracted decap netlists
@@ -88,6 +125,11 @@ check:
 	@$(call timed,path,$(SELECT_PATH))
 	@$(call timed,access,$(ACCESS))
 	@$(call timed,rules,$(RULES))
+	@$(call timed,platform,$(PLATFORM) && $(ROWMIX_NET))
+	@$(call timed,flow,$(ROWMIX_FLOW))
+	@$(call timed,antenna,$(ANTENNA))
+	@$(call timed,pins,$(PINS))
+	@$(call timed,taps,$(TAPS))
 	@$(call timed,signoff,signoff run signoff/huft.toml)
 
 clean:
