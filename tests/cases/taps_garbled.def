@@ -1,0 +1,15 @@
+# ----------------------------------------------------------------------------
+# taps_garbled.def  A COMPONENTS line that lost a coordinate
+# ----------------------------------------------------------------------------
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN garbled ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 11040 4080 ) ;
+ROW ROW_0 huft12t 0 0 N DO 24 BY 1 STEP 460 0 ;
+COMPONENTS 2 ;
+    - logic huft__inv_1 + PLACED ( 0 ) N ;
+    - tap huft__tap_1 + FIXED ( 9660 0 ) N ;
+END COMPONENTS
+END DESIGN
