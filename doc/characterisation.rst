@@ -70,6 +70,14 @@ own folder, build/char/CORNER/CELL/GROUP. The leakage of every cell at one
 corner is one more run. A pool with one worker for each core runs them all,
 and the Liberty files are written only after every run has succeeded.
 
+A cell with an input and no output (huft__diode_2) gets one run for each
+input, with one rising and one falling edge at the third slew (53 ps) and no
+load, which gives the pin capacitance alone. Its Liberty holds the pin and
+the leakage of both states, no timing or power group, and the cell
+attributes ``antenna_diode_type : "ground"``, ``dont_touch`` and
+``dont_use``, so that neither synthesis nor the resizer takes it for a logic
+cell.
+
 3. Tables
 =========
 
@@ -169,6 +177,7 @@ states (tgmux2_1 with S equal to S_N) the output is x. Each arc's specify
 delay is the tt Liberty's ``cell_rise`` and ``cell_fall`` at the third slew
 (53 ps) and the third load, and a select pin takes the greater of its two
 timing groups. The point is written in the first lines of every file.
+A cell with no output (huft__diode_2) gets a module with its ports only.
 
 6. Figures
 ==========

@@ -114,8 +114,9 @@ the drawn checks of every listed cell.
      - With 18 row cells an ordinary run judges 500 of 666 junctions.
      - note
      - Written down in the template document, Section 9.
-     - doc/template.rst; the ten cells of the template give 210 junctions,
-       all judged in the CI run
+     - doc/template.rst; the fourteen cells built so far give 406
+       junctions, all judged in ``make check``; the 19 row cells of the
+       first release, the antenna diode among them, will give 741
 
 2. Second review
 ================
@@ -140,13 +141,16 @@ simulation. Each is entered with what was done about it.
      - blocks a routed tile
      - Every signal pin of the LEF now carries ANTENNAGATEAREA and
        ANTENNADIFFAREA from the generator's gate and source-drain regions.
-       An antenna diode cell and check_antennas on every routed block are
-       proposed. The diode changes the cell list, so it waits for a design
-       review.
+       The antenna diode ``huft__diode_2`` (CLASS CORE ANTENNACELL,
+       0.4485 um2 of n+ diffusion) was added after the review of the
+       platform and the diode (plan's design review, P3). check_antennas on
+       every routed block waits for the platform.
      - ``test_antenna_areas_match_hand_calculation`` (``huft__inv_2`` A:
        2 x 1.65 x 0.15 = 0.495 um2) for the LEF data;
-       ``plan:cell:huft__diode_2`` and ``plan:check:block-antenna`` for the
-       rest
+       ``tests/test_diode.py`` (drawn area, LEF class and ANTENNADIFFAREA,
+       access points, a diffusion 5 nm too wide) and drc, abutment, lvs and
+       the diode's spec rows in ``make check``;
+       ``plan:check:block-antenna`` for the rest
    * - S2
      - Select arcs of the multiplexers are characterised with ideal data
        sources. In the slice the data pin is a latch output whose resistance

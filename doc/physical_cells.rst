@@ -1,17 +1,22 @@
 .. ----------------------------------------------------------------------------
-.. physical_cells.rst  Tap, fill and decap cells, datasheet section
+.. physical_cells.rst  Tap, fill, decap and diode cells, datasheet section
 .. ----------------------------------------------------------------------------
 
 =====================
 HUFT Physical Cells
 =====================
 
-The tap, fill and decap cells hold no logic, so sign-off judges them by two
-testbenches and their specification rows in ``signoff/huft.toml`` in place of
-the ``logic`` and ``arcs`` checks. Each cell's ``[[cell]]`` entry names its
-testbench and gives the reason. The testbenches run on the netlists that
-``signoff extract`` writes, at the tt, ss and ff corners of
-``signoff/huft.limits.toml``.
+The tap, fill and decap cells and the antenna diode hold no logic, so
+sign-off judges them by three testbenches and their specification rows in
+``signoff/huft.toml`` in place of the ``logic`` and ``arcs`` checks. Each
+cell's ``[[cell]]`` entry names its testbench and gives the reason. The
+testbenches run on the netlists that ``signoff extract`` writes, at the tt,
+ss and ff corners of ``signoff/huft.limits.toml``.
+
+The antenna diode has an input, DIODE, and no output. In signoff 1.6c
+``logic`` notes it as having no output and ``arcs`` as having no Liberty arc
+to simulate, so without a testbench neither check would judge its pin
+capacitance or leakage.
 
 1. Cells
 ========
@@ -43,6 +48,11 @@ The cells are listed in the table below.
      - 8
      - 7 fingers of each kind, sized as in huft__decap_4
      - decap
+   * - huft__diode_2
+     - 2
+     - one sky130_fd_pr__diode_pw2nd_05v5, n+ diffusion to the p-well,
+       0.65 x 0.69 (0.4485 um2, perimeter 2.68), from VNB to DIODE
+     - diode
 
 2. Testbenches
 ==============
@@ -54,13 +64,23 @@ Im(I)/(2 pi f) at 1 MHz and printed in fF. Leakage is the DC power drawn from
 the rail, printed in pW. ``benches/filler.sp`` measures the leakage of the tap
 and fill cells in the same way.
 
-Leakage is printed as a magnitude. The kit's models of nfet_01v8 and
+Their leakage is printed as a magnitude. The kit's models of nfet_01v8 and
 pfet_01v8_hvt hold no gate tunnelling (igcmod = igbmod = 0) and the extracted
 netlists hold no nwell junction, so the rail current of every cell is zero
 apart from the solver's residue, whose sign is arbitrary. The leakage rows
 therefore catch a DC path between the rails, such as a wrongly wired finger,
 and do not predict the leakage of silicon. The netlists are C-only
 extractions, so the testbench gives no series resistance for the decap cells.
+
+``benches/diode.sp`` measures huft__diode_2 as ``huft.characterize`` measures
+an input pin. Capacitance is the charge that the DIODE source delivers over
+one edge, over the swing, for a straight ramp of 53 ps from 20 to 80% (88.55
+ps rail to rail) integrated to 708.55 ps, and the greater of the rising and
+the falling edge is printed in fF. Leakage is the DC power from every source
+with DIODE at vdd, printed in pW with its sign, since the junction's reverse
+current is real. It is taken at a gmin of 1e-15 S, because ngspice's default
+of 1e-12 S across the junction would carry 3.2 pW at tt, far more than the
+junction.
 
 3. Specification
 ================
@@ -91,6 +111,16 @@ The rows below must hold at tt, ss and ff.
      - at most 1 pW
      - The figure is 0 at every corner, so twice it can't serve. The bound
        is that of the decap cells.
+   * - diode_2_capacitance
+     - 0.52 to 0.88 fF
+     - 0.9 of the hand figure at ff (0.584 fF) and 1.1 of that at ss
+       (0.796 fF), Section 6. The extracted wiring alone, with no diode,
+       gives 0.15 fF.
+   * - diode_2_leakage
+     - at most 17 pW
+     - Twice the ss figure of 8.27 pW, the reverse current of the junction
+       at 100 C. A junction wired forward reads many orders of magnitude
+       more.
 
 The 3.8 pW of an off finger was measured once with ngspice at ff, on a copy
 of the huft__decap_4 netlist in which one nfet finger had its drain moved to
@@ -248,3 +278,101 @@ The capacitance falls with the rail voltage, as the table below gives at tt
    * - 1.80
      - 8.63
      - 19.31
+
+6. Antenna diode
+================
+
+The pin capacitance of huft__diode_2 is the charge of a reverse-biased
+junction over the swing, plus the wiring on DIODE. The junction's part is
+computed from the model of sky130_fd_pr__diode_pw2nd_05v5 in
+``libs.tech/combined/continuous/models_diodes.spice`` by the formula below::
+
+    C = (cj A pb / (1 - mj) ((1 + V / pb)^(1 - mj) - 1) + cjsw P V) / V
+
+It takes A = 0.4485 um2, P = 2.68 um, mj = 0.44 and mjsw = 0.0009 (taken as
+zero). cj is 1.35 fF/um2 scaled by the corner's sw_nsd_pw_cj, cjsw is
+0.036 fF/um scaled likewise, and cj and pb follow the temperature by cta and
+tpb from ngspice's TNOM of 27 C. The wiring is the sum of the extracted
+netlist's capacitors on DIODE. The table below gives the hand figure at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - V
+     - cj (fF/um2)
+     - Area part (fF)
+     - Sidewall (fF)
+     - Wiring (fF)
+     - Total (fF)
+   * - tt
+     - 1.80
+     - 1.348
+     - 0.4405
+     - 0.0963
+     - 0.1517
+     - 0.689
+   * - ss
+     - 1.60
+     - 1.640
+     - 0.5340
+     - 0.1107
+     - 0.1517
+     - 0.796
+   * - ff
+     - 1.95
+     - 1.070
+     - 0.3514
+     - 0.0806
+     - 0.1517
+     - 0.584
+
+The table below gives the figures of ``signoff run signoff/huft.toml`` in
+``make check`` (signoff 1.6c, ngspice-45) on the netlist extracted from the
+GDS of the commit that added huft__diode_2, beside the pin
+capacitance and the leakage in the state DIODE = 1 of the Liberty that
+``huft.characterize`` wrote from the same netlist. Both rows passed at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt, 1.80 V, 25 C
+     - ss, 1.60 V, 100 C
+     - ff, 1.95 V, -40 C
+     - Unit
+   * - diode_2_capacitance, testbench
+     - 0.6885
+     - 0.7964
+     - 0.5836
+     - fF
+   * - DIODE capacitance, Liberty
+     - 0.6893
+     - 0.7973
+     - 0.5844
+     - fF
+   * - diode_2_leakage, testbench
+     - 0.0060
+     - 8.27
+     - 0.0038
+     - pW
+   * - leakage when DIODE, Liberty
+     - 0.0060
+     - 8.27
+     - 0.0038
+     - pW
+   * - gmin's share of the leakage
+     - 0.0032
+     - 0.0026
+     - 0.0038
+     - pW
+
+The testbench agrees with the hand figure within 0.1% at every corner. gmin
+carries about half of the leakage at tt and all of it at ff, so only the ss
+figure describes the junction. ``tests/test_diode.py`` runs the testbench at tt and
+requires the capacitance within 2% of the hand figure and the committed
+Liberty's pin capacitance and leakage within 5% of the testbench.

@@ -367,12 +367,13 @@ own gate lines.
 ===========
 
 Sign-off places every pair of row cells side by side in every flip, up to
-500 junctions on an ordinary run and 5,000 with ``--release``. The thirteen
-cells built so far give 351 junctions in 23 rows (``signoff run
-signoff/huft.toml`` in the CI run of this build), so an ordinary run judges
-all of them.
-With the 18 row cells of the first release there will be 666 junctions, of
-which an ordinary run judges 500 and the release run all.
+500 junctions on an ordinary run and 5,000 with ``--release``. The fourteen
+cells built so far give 406 junctions in 24 rows (``signoff run
+signoff/huft.toml`` in ``make check`` on the commit that added
+``huft__diode_2``), so an ordinary run judges all of them.
+With the 19 row cells of the first release, the antenna diode among them,
+there will be 741 junctions, of which an ordinary run judges 500 and the
+release run all.
 
 10. Cell sizes
 ==============
@@ -453,6 +454,12 @@ cell of equal width has 1.5 times its area.
      - ``sky130_fd_sc_hd__decap_8``
      - 8
      - 1.5
+   * - ``huft__diode_2``
+     - 2
+     - 0.92
+     - ``sky130_fd_sc_hd__diode_2``
+     - 2
+     - 1.5
 
 ``huft__tgmux2_1`` misses the aim of the multiplexer, which is no more area
 than ``sky130_fd_sc_hd__mux2_1`` (11.26 um2, 6 of our sites). Its content
@@ -467,3 +474,19 @@ The decap cells use the logic gate length of 0.15 and as many fingers as fit
 at the 0.42 pitch (three in ``huft__decap_4`` and seven in
 ``huft__decap_8``), with the nfet gates tied to VPWR and the pfet gates to
 VGND.
+
+``huft__diode_2`` is an n+ diffusion in the p-well
+(``sky130_fd_pr__diode_pw2nd_05v5``) under ``areaid.diode`` (81/23), tied to
+the pin DIODE by four licon and one li1 plate. A neighbour may place
+diffusion 0.135 from the cell side, so in 2 sites the diffusion is at most
+0.65 wide, and the n row alone (0.65 tall) would give 0.4225 um2 against the
+0.4347 um2 of ``sky130_fd_sc_hd__diode_2`` (plan's design review, P3). The
+diffusion therefore rises from the bottom of the n row into the empty
+channel, 0.65 x 0.69 from (0.135, 0.235) to (0.785, 0.925), which gives
+0.4485 um2 and a perimeter of 2.68. The frame's nsdm covers it and reaches
+0.135 beyond it at each side (nsd.5a asks 0.125). The li1 plate runs from
+y = 0.325 to 0.935, so the pin offers four access points at x = 0.23 and
+0.69 on y = 0.51 and 0.85. The LEF gives CLASS CORE ANTENNACELL and the drawn
+area as ANTENNADIFFAREA 0.4485 on DIODE. The generator refuses a diffusion
+that comes closer than 0.135 to either side or whose area falls under the
+kit's 0.4347 um2.

@@ -34,6 +34,7 @@ LAYERS = {
     "met2.pin":          (69, 16),
     "met2.label":        (69, 5),
     "areaid.standardc":  (81, 4),
+    "areaid.diode":      (81, 23),
 }
 
 # pin layer and label layer of each routing or well layer
@@ -135,6 +136,9 @@ DEVICES = {
 }
 GATE_LENGTH = 150
 MIN_WIDTH = {"n": 420, "p": 420}       # no nfet_01v8 model bin below 0.42 um
+
+DIODE_DEVICE = "sky130_fd_pr__diode_pw2nd_05v5"
+KIT_DIODE_AREA = 434700                # nm2, the diffusion of sky130_fd_sc_hd__diode_2
 
 # ----------------------------------------------------------------------------
 # Row template

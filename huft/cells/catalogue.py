@@ -46,6 +46,8 @@ CELLS = [
     Cell("huft__fill_8",   (), (), (), 8, "physical", 1, "CORE SPACER", physical.fill(8)),
     Cell("huft__decap_4",  (), (), (), 4, "physical", 1, "CORE", physical.decap(4)),
     Cell("huft__decap_8",  (), (), (), 8, "physical", 1, "CORE", physical.decap(8)),
+    Cell("huft__diode_2",  (), ("DIODE",), (), 2, "physical", 1, "CORE ANTENNACELL",
+         physical.diode(2)),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

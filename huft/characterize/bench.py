@@ -19,6 +19,7 @@ SETTLE_NS_PF  = 60.0                  # per pF and unit of drive
 STEPS         = 200                   # least time steps in an input ramp or a settling time
 RELTOL        = 1e-4
 DRIVER        = "huft__inv_1"         # drives the data pins while a select is timed
+CAPACITANCE_SLEW = 2                  # 53 ps, at the least load
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -118,6 +119,9 @@ def plan(cell, corner, netlist, driver_netlist=None):
         if frozenset(moved) in done:
             continue
         done.add(frozenset(moved))
+        if not logic.functions:
+            runs.append(charge_run(cell, corner, logic, ports, netlist, pin))
+            continue
         cases = [c for p in moved for c in logic.cases(p)]
         if not cases:
             continue
@@ -153,6 +157,17 @@ def plan(cell, corner, netlist, driver_netlist=None):
                                                 stop_ns(slew, load, cell.drive)))
         runs.append(run)
     return runs
+
+
+def charge_run(cell, corner, logic, ports, netlist, pin):
+    """Rising and falling edges on a pin of a cell with no output, for its capacitance."""
+    run = Run(cell.name, corner, pin, (pin,), logic, cell.drive, ports, (str(netlist),))
+    slew = SLEWS_NS[CAPACITANCE_SLEW]
+    for t, state in enumerate(logic.states()):
+        transition = Transition((pin,), tuple(state.items()))
+        run.points.append(Point(transition, None, CAPACITANCE_SLEW, 0,
+                                f"t{t}_s{CAPACITANCE_SLEW}.txt", stop_ns(slew, 0, cell.drive)))
+    return run
 
 
 # ----------------------------------------------------------------------------

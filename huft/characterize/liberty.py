@@ -110,7 +110,7 @@ def cell_view(cell, figures, area):
                  if SUPPLIES[s][1] in cell.supplies else None} for s in cell.supplies]
     return {"name": cell.name, "area": _number(area), "leakage": leakage,
             "cell_leakage": _number(mean), "supplies": supplies, "inputs": inputs,
-            "outputs": outputs}
+            "outputs": outputs, "antenna": "ANTENNACELL" in cell.lef_class.split()}
 
 
 def render(corner, views):

@@ -4,9 +4,8 @@
 from dataclasses import dataclass, field
 
 from huft.characterize import waves
-from huft.characterize.bench import SLEWS_NS, START_NS
+from huft.characterize.bench import CAPACITANCE_SLEW, SLEWS_NS, START_NS
 
-CAPACITANCE_SLEW = 2                  # 53 ps, the least load
 SETTLED          = 0.02               # of vdd, at the end of every transient
 
 
@@ -31,12 +30,16 @@ def _where(run, point, case=None):
     else:
         edge = "rise" if case.rising else "fall"
         what = f"{case.pin}->{case.output} {edge} from {case.side}"
+    if point.loaded is None:
+        return f"{run.cell} at {run.corner.name}, edge {what}, slew {slew:g} ns"
     return (f"{run.cell} at {run.corner.name}, arc {what}, slew {slew:g} ns, "
             f"load {load:g} pF on {point.loaded}")
 
 
 def measure(run, point, wave, figures):
     """Adds the delays, slews, energy and input charge of one transient."""
+    if point.loaded is None:
+        return measure_charge(run, point, wave, figures)
     vdd = run.corner.vdd
     time = wave["time"]
     try:
@@ -85,12 +88,37 @@ def measure(run, point, wave, figures):
                 current = wave.get(f"i(v{pin.lower()})")
                 if current is None:
                     continue
-                rising = dict(point.transition.before)[pin] == 0
-                charge_fc = abs(waves.charge(time, current)) * 1e15
-                figures.charge[(pin, rising, point.transition.before)] = waves.finite(
-                    charge_fc / vdd, "the input charge")
+                _add_charge(run, point, pin, time, current, figures)
     except waves.MeasureError as error:
         raise CharacterizeError(f"{_where(run, point)}: {error}") from None
+
+
+def measure_charge(run, point, wave, figures):
+    """Input charge of one edge on a pin that moves no output."""
+    vdd = run.corner.vdd
+    try:
+        time = wave.get("time")
+        if time is None:
+            raise waves.MeasureError("the record lacks time")
+        after = dict(point.transition.after())
+        for pin in run.moved:
+            column = wave.get(f"v({pin.lower()})")
+            current = wave.get(f"i(v{pin.lower()})")
+            if column is None or current is None:
+                raise waves.MeasureError(f"the record lacks v({pin}) or i(v{pin})")
+            if abs(column[-1] - after[pin] * vdd) > SETTLED * vdd:
+                raise waves.MeasureError(f"{pin} ends at {column[-1]:.4g} V, not at "
+                                         f"{after[pin] * vdd:.4g} V")
+            _add_charge(run, point, pin, time, current, figures)
+    except waves.MeasureError as error:
+        raise CharacterizeError(f"{_where(run, point)}: {error}") from None
+
+
+def _add_charge(run, point, pin, time, current, figures):
+    rising = dict(point.transition.before)[pin] == 0
+    charge_fc = abs(waves.charge(time, current)) * 1e15
+    figures.charge[(pin, rising, point.transition.before)] = waves.finite(
+        charge_fc / run.corner.vdd, "the input charge")
 
 
 # ----------------------------------------------------------------------------
