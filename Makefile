@@ -37,6 +37,8 @@ ANTENNA      = ANTENNA_ODB=$(ROWMIX)/6_final.odb ANTENNA_REPORT=$(ROWMIX)/antenn
                   --netlist build/blocks/rowmix/rowmix.v --block rowmix --long-net far_in
 PINS         = $(PY) -m huft.flow.pins $(ROWMIX)/logs/huft12t/rowmix/base/5_2_route.log \
                   --block rowmix
+KEPT         = $(PY) -m huft.flow.kept --netlist build/blocks/rowmix/rowmix.v \
+                  --def $(ROWMIX_FINAL)/6_final.def --block rowmix
 TAPS         = $(PY) -m huft.flow.taps --def $(ROWMIX_FINAL)/6_final.def --gds build/gds
 
 .PHONY: all build gds lef extract lib verilog path views access rules platform rowmix \
@@ -100,12 +102,14 @@ rules: build
 platform: lib
 	$(PLATFORM)
 
-# the flow, then the antenna, pin access and tap checks that sign-off does not make
+# the flow, then the antenna, pin access, netlist and tap checks that sign-off
+# does not make
 rowmix: platform
 	$(ROWMIX_NET)
 	@$(ROWMIX_FLOW)
 	@$(ANTENNA)
 	$(PINS)
+	$(KEPT)
 	$(TAPS)
 
 # ----------------------------------------------------------------------------
@@ -129,6 +133,7 @@ check:
 	@$(call timed,flow,$(ROWMIX_FLOW))
 	@$(call timed,antenna,$(ANTENNA))
 	@$(call timed,pins,$(PINS))
+	@$(call timed,kept,$(KEPT))
 	@$(call timed,taps,$(TAPS))
 	@$(call timed,signoff,signoff run signoff/huft.toml)
 

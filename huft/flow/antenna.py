@@ -7,13 +7,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from huft.flow.kept import KeptError, read_netlist
+
 LINES = {
     "violations": re.compile(r"^violations (\d+)$"),
     "nets":       re.compile(r"^nets (\d+)$"),
     "diode":      re.compile(r"^diode (\S+) (\S+) ?(\S*)$"),
     "length":     re.compile(r"^length (\S+) (\d+(?:\.\d+)?)$"),
 }
-INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
 
 
 class AntennaError(ValueError):
@@ -55,17 +56,6 @@ def read_report(path):
     return Report(int(found["violations"][0][0]), int(found["nets"][0][0]), lengths, diodes)
 
 
-def netlist_instances(path):
-    path = Path(path)
-    if not path.is_file():
-        raise AntennaError(f"{path}: no netlist")
-    names = {match.group(2) for line in path.read_text().splitlines()
-             if (match := INSTANCE.match(line)) and match.group(1) != "module"}
-    if not names:
-        raise AntennaError(f"{path}: no instance found")
-    return names
-
-
 # ----------------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------------
@@ -99,8 +89,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         report = read_report(args.report)
-        netlist = netlist_instances(args.netlist)
-    except (AntennaError, OSError) as error:
+        netlist = set(read_netlist(args.netlist))
+    except (AntennaError, KeptError, OSError) as error:
         print(f"antenna {args.block}: {error}", file=sys.stderr)
         return 1
     faults, inserted = judge(report, netlist, args.long_net, args.min_length)
