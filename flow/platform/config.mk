@@ -48,6 +48,12 @@ export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER     ?= met5
 export FASTROUTE_TCL         ?= $(SKY130HD_DIR)/fastroute.tcl
 
+# antenna repair by huft__diode_2 alone after global routing, in place of the
+# flow's own repair; detailed routing repairs and checks again
+export ANTENNA_DIODE_CELL     = huft__diode_2
+export SKIP_ANTENNA_REPAIR    = 1
+export POST_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/repair_antennas.tcl
+
 # ----------------------------------------------------------------------------
 # Parasitics, layout views and power
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ from huft.build import write_atomic
 from huft.cells.catalogue import CELLS
 
 SOURCE = Path(__file__).resolve().parents[2] / "flow" / "platform"
-SCRIPTS = ("config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl")
+SCRIPTS = ("config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl", "repair_antennas.tcl")
 SHARED = ("setRC.tcl",)                # read from sky130hd by a one-line source
 TECH_LEF = "lef/sky130_fd_sc_hd.tlef"
 LIBERTY = "huft__tt_025C_1v80.lib"
