@@ -5,7 +5,7 @@ from pathlib import Path
 
 from huft.flow import pins
 
-LOG = Path(__file__).parent / "cases" / "pins_route.log"
+LOG = Path(__file__).parent / "cases" / "pins_route.txt"
 
 
 def run(tmp_path, capsys, old=None, new=None, count=1):
