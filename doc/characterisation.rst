@@ -182,7 +182,7 @@ A cell with no output (huft__diode_2) gets a module with its ports only.
 6. Figures
 ==========
 
-The figures below come from ``.ci/run`` on a clean clone of commit d1d713e,
+The figures below come from ``.ci/run`` on a clean clone of commit c9eed3b,
 on 8 cores, with the Liberty that is committed.
 
 .. list-table::
@@ -194,17 +194,17 @@ on 8 cores, with the Liberty that is committed.
      - ss
      - ff
    * - Runs
-     - 8
-     - 8
-     - 8
+     - 9
+     - 9
+     - 9
    * - Transients
-     - 1,078
-     - 1,078
-     - 1,078
+     - 1,080
+     - 1,080
+     - 1,080
    * - ngspice time, summed over runs (s)
-     - 119
-     - 119
-     - 115
+     - 140
+     - 138
+     - 140
    * - Select delay and transition on ideal ramps, table against ngspice
      - +0.0 to +0.9%
      - +0.0 to +0.4%
@@ -214,7 +214,7 @@ on 8 cores, with the Liberty that is committed.
      - +5.2 to +33.2%
      - -0.1 to +33.4%
 
-The whole characterisation took 54 s on 8 workers, against the plan's budget
+The whole characterisation took 61 s on 8 workers, against the plan's budget
 of 10 minutes. In sign-off's ``arcs`` every delay, transition, capacitance,
 leakage and energy item passed except the select delays and one select
 transition, which lie 5 to 41% above the ideal-source figures (Section 4).

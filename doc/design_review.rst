@@ -59,15 +59,23 @@ the drawn checks of every listed cell.
        clock_tree_synthesis (RSZ-0110).
      - blocks the release
      - ``huft__buf_4`` is built with the first cells.
-     - drc, lvs, lef and abutment of ``huft__buf_4`` in the CI run; its use
-       in the flow under ``plan:block:rowmix``
+     - ``huft__buf_4`` is MIN_BUF_CELL_AND_PORTS and CTS_BUF_LIST of the
+       huft12t platform (platform document, Section 1). In the rowmix flow
+       of the CI run repair_design and repair_timing ran with it and
+       stopped on no RSZ-0022, and clock_tree_synthesis took it as root and
+       sink buffer. rowmix has no clock yet, so no clock tree is built
+       (CTS-0083) until ``huft__dff_1`` (``plan:cell:huft__dff_1``).
    * - R4
      - The stock flow synthesises the mapped netlist and removes or adds
        cells and buffers.
      - blocks the release
      - Yosys is skipped, every instance is dont_touch, ports are not
        buffered, no timing-driven buffer removal.
-     - ``plan:block:rowmix``
+     - flow/rowmix/config.mk and keep.tcl (platform document, Section 4);
+       ``huft.flow.kept`` in ``make check``, which fails a removed,
+       resized or added instance other than a tap, fill or antenna diode
+       (``tests/test_kept.py``); ``routed`` finds every row cell in the CI
+       run
    * - R5
      - A tap centred on a rail is 0.15 from the flipped row's diffusion
        (difftap.3 asks 0.27).
@@ -149,8 +157,9 @@ simulation. Each is entered with what was done about it.
        2 x 1.65 x 0.15 = 0.495 um2) for the LEF data;
        ``tests/test_diode.py`` (drawn area, LEF class and ANTENNADIFFAREA,
        access points, a diffusion 5 nm too wide) and drc, abutment, lvs and
-       the diode's spec rows in ``make check``;
-       ``plan:check:block-antenna`` for the rest
+       the diode's spec rows in ``make check``; check_antennas on the
+       routed rowmix with ``huft.flow.antenna`` in ``make check``
+       (``tests/test_antenna.py``; platform document, Section 2)
    * - S2
      - Select arcs of the multiplexers are characterised with ideal data
        sources. In the slice the data pin is a latch output whose resistance
@@ -216,7 +225,7 @@ own design review, whose findings are below with what covers each today.
        cell, and signoff/pending keeps a ``tool:`` row.
      - ``huft.rules`` in ``make check``;
        ``test_poly_licon_keeps_licon9_in_every_cell``,
-       ``test_licon_5nm_inside_limit_fails``; ``huft:drc:licon.9`` in
+       ``test_licon_5nm_inside_limit_fails``; ``rule:licon.9`` in
        signoff/pending
    * - T4
      - A clock-path pfet_01v8 beside a pfet_01v8_hvt at 0.43 leaves 0.28
@@ -312,8 +321,12 @@ finding with what the project did and what covers it today.
        0.121 from a junction 0.38 away on the next track. Access points of
        two pins are not judged against each other.
      - degrades the pin access figure
-     - Left open until OpenROAD's pin access on the platform can judge it.
-     - ``plan:check:pin-access-via``
+     - Judged by OpenROAD's pin access once the platform exists.
+     - OpenROAD's pin access on rowmix, where every row cell sits in both
+       orientations: ``huft.flow.pins`` found 0 of 66 cell pins without an
+       access point in the CI run, detailed routing ended with no
+       violation, and ``routed`` ran the kit's KLayout deck and Magic on
+       the block with no error
    * - V6
      - A poly crossing strap over another net's gate line was accepted.
      - blocks the release of a cell that does it
@@ -343,3 +356,59 @@ after a 10 ns supply ramp. ``huft__spbuf_2`` driving eight multiplexers at
 tt puts X 60 ps behind X_N for a rising A and 20 ps for a falling A.
 Real OpenROAD pin access, latch and flip-flop stacks and the skew at ss and
 ff were not checked.
+
+6. Platform and antenna diode
+=============================
+
+The platform, the antenna diode and the storage cells had their own design
+review before they were built, with one reviewer who got only the
+requirements and the changed plan. The table lists the findings that the
+platform and the diode raised, with what covers each today. The storage
+cells are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - tapcell places a checkerboard, so a row's own taps leave its first
+       diffusion 27.6 from a tap at d = 14.
+     - degrades a figure
+     - A diffusion counts a tap of its own well in its own row or in the
+       row across that well, and the test of the placed taps judges the
+       row ends.
+     - ``huft.flow.taps`` on rowmix in ``make check`` (13.897 um in the CI
+       run, at a row start), ``tests/test_taps.py`` with a hand
+       calculation of the checkerboard
+   * - P2
+     - A 300 um net driven by a cell output stays under the antenna limit,
+       so no diode goes in and a test of the repair passes untested.
+     - degrades a figure
+     - The long net runs from an input port, a block with no repaired net
+       fails, and a gate pin without ANTENNAGATEAREA fails the platform
+       build.
+     - ``far_in`` of rowmix (326.61 um routed, one diode inserted in the CI
+       run); ``huft.flow.antenna``; ``huft.flow.platform``;
+       ``tests/test_antenna.py``, ``tests/test_platform.py``
+   * - P3
+     - The kit's diode area does not fit the n row in 2 sites.
+     - note
+     - The diffusion rises into the channel, 0.65 x 0.69 um (0.4485 um2).
+     - ``tests/test_diode.py``; drc, lvs, lef and abutment of
+       ``huft__diode_2`` in the CI run
+   * - P4
+     - With the diode as a nineteenth row cell, side-by-side junctions
+       number 741, not 666.
+     - note
+     - The template document gives 741.
+     - doc/template.rst, Section 9
+
+The reviewer also confirmed that the met1 tracks of the platform are the
+sky130hd tracks, and that OpenROAD snaps rows to whole 4.08 um heights.
+The rowmix floorplan of the CI run lies on that grid, with its core snapped
+to 12.24 um from the die origin.

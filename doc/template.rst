@@ -116,11 +116,19 @@ The layers are drawn as in the table below.
 The n row lies 1.78 from the nwell (difftap.9 asks 0.34) and the p row 0.18
 inside it (difftap.8 asks 0.18).
 
+A pfet draws its own hvtp 0.18 beyond its diffusion (hvtp.4), and that box is
+clipped at the cell sides, where the frame's hvtp continues it into the
+neighbour. Unclipped, a pfet at the first column reached 0.045 past the side
+below y = 4.025, and two such cells at the starts of rows that share VPWR put
+their overhangs 0.11 apart, where hvtp.2 asks 0.38. Only nwell reaches past
+the cell sides, which ``test_only_nwell_reaches_past_the_cell_sides`` holds
+for every cell.
+
 Neither deck that sign-off's ``drc`` runs judges licon.9. The KLayout deck
 does not code it, and Magic checks only 0.235 from a poly contact to p
 diffusion. ``make check`` therefore measures every poly licon against psdm in
 every built cell with ``huft.rules``, and signoff/pending keeps the row
-``huft:drc:licon.9`` for it.
+``rule:licon.9`` for it.
 
 4. Columns and gates
 ====================

@@ -31,11 +31,42 @@ def test_every_row_cell_is_used_at_least_twice(block, cell):
     assert sum(i.cell is cell for i in block.instances) >= 2
 
 
+def row_ends(block, end):
+    """Row index to master of the cells at one end of the rows."""
+    masters = {i.name: i.cell.name for i in block.instances}
+    return {row: masters[name] for row, name in block.ends[end]}
+
+
 @pytest.mark.parametrize("end", ["start", "end"])
-def test_every_row_cell_sits_once_at_each_row_end(block, end):
-    masters = [next(i.cell.name for i in block.instances if i.name == name)
-               for name in block.ends[end]]
-    assert sorted(masters) == sorted(cell.name for cell in CELLS)
+def test_every_row_cell_sits_at_each_row_end(block, end):
+    placed = row_ends(block, end)
+    assert len(placed) == len(block.ends[end])
+    assert set(placed.values()) == {cell.name for cell in CELLS}
+
+
+@pytest.mark.parametrize("end", ["start", "end"])
+def test_every_row_end_cell_meets_one_across_each_rail(block, end):
+    placed = row_ends(block, end)
+    for cell in CELLS:
+        # rows r and r + 1 share VPWR for even r and VGND for odd r
+        rails = {("VPWR" if min(row, other) % 2 == 0 else "VGND")
+                 for row, name in placed.items() if name == cell.name
+                 for other in (row - 1, row + 1) if other in placed}
+        assert rails == {"VPWR", "VGND"}, cell.name
+
+
+def test_every_row_cell_sits_at_the_row_ends_in_both_orientations(block):
+    starts, ends = row_ends(block, "start"), row_ends(block, "end")
+    for cell in CELLS:
+        parities = {row % 2 for placed in (starts, ends) for row, name in placed.items()
+                    if name == cell.name}
+        assert parities == {0, 1}, cell.name
+
+
+def test_first_release_fits_the_22_rows_of_the_floorplan():
+    # 19 row cells, the diode among them (template document, Section 9)
+    rows = rowmix.end_rows(list(range(19)))
+    assert max(row for placed in rows.values() for row, _ in placed) == 21
 
 
 def test_every_output_drives_a_cell_input(block):

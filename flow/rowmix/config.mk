@@ -15,11 +15,10 @@ export SDC_FILE            = $(HUFT_ROOT)/flow/rowmix/constraint.sdc
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# 22 rows hold one row-end cell of each row cell between a free first and
-# last row. The rows are 317.4 um long, 11.5 tap pitches of 27.6 um, so that
-# tapcell leaves 13.3 um or more free at both ends of every row, and the
-# input far_in on the left edge reaches its gate at the right end of the first
-# row over 300 um or more.
+# 22 rows hold the row-end cells of up to 19 row cells. The rows are 317.4 um
+# long, 11.5 tap pitches of 27.6 um, so that tapcell leaves 13.3 um or more
+# free at both ends of every row, and the input far_in on the left edge
+# reaches its gate at the right end of the first row over 300 um or more.
 export DIE_AREA  = 0 0 337.64 114.24
 export CORE_AREA = 10.12 12.24 327.52 102.0
 

@@ -21,15 +21,12 @@ proc place_fixed { block name x y orient } {
 # ----------------------------------------------------------------------------
 # Row ends
 # ----------------------------------------------------------------------------
-# Each row cell sits at the start of one row and at the end of another, away
-# from the first and last rows, so it meets other cells across both rails.
 foreach end {start end} {
-  set names [set rowmix_$end]
-  if { [llength $names] + 2 > [llength $rows] } {
-    error "rowmix: [llength $names] row-end cells need [expr {[llength $names] + 2}] rows"
-  }
-  set index 1
-  foreach name $names {
+  foreach placed [set rowmix_$end] {
+    lassign $placed index name
+    if { $index >= [llength $rows] } {
+      error "rowmix: $name needs row $index, and the core has [llength $rows] rows"
+    }
     set row [lindex $rows $index 1]
     set box [$row getBBox]
     set master [[$block findInst $name] getMaster]
@@ -39,7 +36,6 @@ foreach end {start end} {
       set x [expr {[$box xMax] - [$master getWidth]}]
     }
     place_fixed $block $name $x [$box yMin] [$row getOrient]
-    incr index
   }
 }
 
