@@ -61,9 +61,9 @@ the drawn checks of every listed cell.
      - ``huft__buf_4`` is built with the first cells.
      - ``huft__buf_4`` is MIN_BUF_CELL_AND_PORTS and CTS_BUF_LIST of the
        huft12t platform (platform document, Section 1). In the rowmix flow
-       of the CI run repair_design and repair_timing ran with it and
-       stopped on no RSZ-0022, and clock_tree_synthesis took it as root and
-       sink buffer. rowmix has no clock yet, so no clock tree is built
+       of the CI run of 34e31f6, repair_design and repair_timing ran with
+       no RSZ-0022, and clock_tree_synthesis took it as root and sink
+       buffer. rowmix has no clock yet, so no clock tree is built
        (CTS-0083) until ``huft__dff_1`` (``plan:cell:huft__dff_1``).
    * - R4
      - The stock flow synthesises the mapped netlist and removes or adds
@@ -323,8 +323,8 @@ finding with what the project did and what covers it today.
      - degrades the pin access figure
      - Judged by OpenROAD's pin access once the platform exists.
      - OpenROAD's pin access on rowmix, where every row cell sits in both
-       orientations: ``huft.flow.pins`` found 0 of 66 cell pins without an
-       access point in the CI run, detailed routing ended with no
+       orientations: ``huft.flow.pins`` found 0 of 70 cell pins without an
+       access point in the CI run of 34e31f6, detailed routing ended with no
        violation, and ``routed`` ran the kit's KLayout deck and Magic on
        the block with no error
    * - V6
@@ -383,7 +383,7 @@ cells are not built yet.
        row across that well, and the test of the placed taps judges the
        row ends.
      - ``huft.flow.taps`` on rowmix in ``make check`` (13.897 um in the CI
-       run, at a row start), ``tests/test_taps.py`` with a hand
+       run of 34e31f6, at a row start), ``tests/test_taps.py`` with a hand
        calculation of the checkerboard
    * - P2
      - A 300 um net driven by a cell output stays under the antenna limit,
@@ -392,8 +392,8 @@ cells are not built yet.
      - The long net runs from an input port, a block with no repaired net
        fails, and a gate pin without ANTENNAGATEAREA fails the platform
        build.
-     - ``far_in`` of rowmix (326.61 um routed, one diode inserted in the CI
-       run); ``huft.flow.antenna``; ``huft.flow.platform``;
+     - ``far_in`` of rowmix (329.89 um routed, one diode inserted in the CI
+       run of 34e31f6); ``huft.flow.antenna``; ``huft.flow.platform``;
        ``tests/test_antenna.py``, ``tests/test_platform.py``
    * - P3
      - The kit's diode area does not fit the n row in 2 sites.

@@ -39,7 +39,8 @@ each. The hand-written parts are in flow/platform.
        judges such a pin
    * - Liberty
      - the tt corner from build/lib
-     - 
+     - the block is timed at one corner; sign-off judges the cells at all
+       three
    * - Tracks
      - li1 and met2 to met5 as sky130hd, met1 at 0.17 + 0.34 j in both
        directions
@@ -55,7 +56,7 @@ each. The hand-written parts are in flow/platform.
    * - Fill and tie
      - ``huft__fill_8``, ``_4``, ``_2``, ``_1``, and ``huft__tie_1`` (HI
        and LO)
-     - 
+     - filler placement takes the widest fill first
    * - Buffer
      - ``huft__buf_4`` as MIN_BUF_CELL_AND_PORTS and CTS_BUF_LIST
      - repair_design and clock_tree_synthesis stop without a buffer
@@ -151,7 +152,7 @@ catalogue, with a fixed seed. The content is given in the table below.
 
 The long net is driven from a port, so no driver diffusion raises its
 antenna limit. Routed on met1 alone, its side area over the gate would be
-about 2 x 326 x 0.35 / 0.2475 = 920, where the technology LEF allows 400, so
+about 2 x 330 x 0.35 / 0.2475 = 930, where the technology LEF allows 400, so
 antenna repair must insert a diode on it, and ``huft.flow.antenna`` fails
 the block when it does not.
 
@@ -213,7 +214,7 @@ used as now drawn.
 6. Figures
 ==========
 
-The figures below come from the .ci/run of commit c9eed3b on a clean clone,
+The figures below come from the .ci/run of commit 34e31f6 on a clean clone,
 on 8 cores, and are printed by that run or read from its flow's reports.
 
 .. list-table::
@@ -222,31 +223,34 @@ on 8 cores, and are printed by that run or read from its flow's reports.
 
    * - Figure
      - Value
-   * - Flow time, Verilog to final GDS
-     - 60 s (budget 300 s)
+   * - Flow time, netlist to final GDS
+     - 57 s (budget 300 s)
    * - Netlist instances
-     - 59: four of each row cell, a fifth ``huft__inv_1`` (``far_inv``) and
-       two more ``huft__diode_2`` as sinks
+     - 61: two of each row cell in the mixed network, 32 at the row ends
+       and ``far_inv``. Each row cell is used four times, ``huft__diode_2``
+       six and ``huft__inv_1`` seven times.
    * - Instances added by the flow
-     - 264 ``huft__tap_1``, 1706 ``huft__fill_8``, 76 ``_4``, 226 ``_2``,
-       267 ``_1`` and 1 ``huft__diode_2``
+     - 264 ``huft__tap_1``, 1707 ``huft__fill_8``, 71 ``_4``, 226 ``_2``,
+       269 ``_1`` and 3 ``huft__diode_2``
    * - Utilisation
-     - 2.96% (842.7 um2 of cells other than fill in a core of 28,489.8 um2)
+     - 3.02% (861.5 um2 of cells other than fill in a core of 28,489.8 um2)
    * - Routed wire length
-     - 1,748 um (met1 1,490, met2 192, met3 65) with 120 vias, 35 signal
+     - 3,200 um (met1 2,758, met2 399, met3 42) with 147 vias, 37 signal
        nets
    * - Detailed routing violations
      - 0
    * - Antennas
-     - one violation after global routing (``far_in``), repaired by one
-       diode; on the final block 0 violations, 1 diode inserted, 35 nets
+     - three violations after global routing, repaired by three diodes
+       (one on ``far_in``, two on the outputs of a tie cell at a row
+       start); on the final block 0 violations, 3 diodes inserted, 37 nets
        checked
    * - Routed length of ``far_in``
-     - 326.61 um
+     - 329.89 um
    * - Pin access
-     - 0 of 66 cell pins without an access point
+     - 0 of 70 cell pins without an access point
    * - Worst tap distance
-     - 13.897 um, the p diffusion of ``start_buf_4`` at the start of ROW_3
+     - 13.897 um, the p diffusion of ``start13_decap_8`` at the start of
+       ROW_13, as at every row start whose own first tap is 27.6 um away
    * - Sign-off ``routed``
      - 17 of 17 items passed: KLayout and Magic DRC, LVS, and every row cell
        used as now drawn
