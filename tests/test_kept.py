@@ -9,7 +9,7 @@ from huft.flow import kept
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "kept_netlist.v"
-BLOCK = CASES / "kept_block.def"
+BLOCK = CASES / "kept_block.txt"
 
 
 def run(capsys, netlist=NETLIST, block=BLOCK):

@@ -50,32 +50,32 @@ def figures(result):
 # Limit
 # ----------------------------------------------------------------------------
 def test_diffusion_just_past_the_limit_fails(gds):
-    result = run(gds, "taps_limit_over.def")
+    result = run(gds, "taps_limit_over.txt")
     assert result.worst.kind == "p diffusion"
     assert result.worst.distance == pytest.approx(math.hypot(15000, 390), abs=taps.TOLERANCE)
     assert not result.passed
 
 
 def test_diffusion_just_inside_the_limit_passes(gds):
-    result = run(gds, "taps_limit_inside.def")
+    result = run(gds, "taps_limit_inside.txt")
     assert result.worst.distance == pytest.approx(math.hypot(14990, 390), abs=taps.TOLERANCE)
     assert result.passed
 
 
 def test_exit_codes_and_report_line(gds, capsys):
-    assert taps.main(["--def", str(CASES / "taps_limit_inside.def"), "--gds", str(gds)]) == 0
+    assert taps.main(["--def", str(CASES / "taps_limit_inside.txt"), "--gds", str(gds)]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "taps limit_inside: worst 14.996 um (logic, huft__inv_1, p diffusion, ROW_0 start), "
         "limit 15 um, 1 instance, 1 tap"]
 
-    assert taps.main(["--def", str(CASES / "taps_limit_over.def"), "--gds", str(gds)]) == 1
+    assert taps.main(["--def", str(CASES / "taps_limit_over.txt"), "--gds", str(gds)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "over 15.006 um (logic, huft__inv_1, p diffusion, ROW_0 start)"
     assert lines[-1].startswith("taps limit_over: worst 15.006 um")
 
 
 def test_limit_option_moves_the_verdict(gds):
-    assert taps.main(["--def", str(CASES / "taps_limit_inside.def"), "--gds", str(gds),
+    assert taps.main(["--def", str(CASES / "taps_limit_inside.txt"), "--gds", str(gds),
                       "--limit", "14.99"]) == 1
 
 
@@ -83,7 +83,7 @@ def test_limit_option_moves_the_verdict(gds):
 # Wells
 # ----------------------------------------------------------------------------
 def test_tap_of_the_wrong_well_does_not_count(gds):
-    found = figures(run(gds, "taps_wrong_well.def"))
+    found = figures(run(gds, "taps_wrong_well.txt"))
     # p diffusion: only the n tap at 9.805 um, 9.67 along and 0.39 across
     assert found["logic", "p diffusion"] == pytest.approx(math.hypot(9670, 390), abs=0.1)
     # n diffusion: the probe's p tap at (1.525, 3.235) from the corner (0.135, 0.235)
@@ -91,22 +91,22 @@ def test_tap_of_the_wrong_well_does_not_count(gds):
 
 
 def test_row_that_shares_no_well_does_not_count(gds):
-    found = figures(run(gds, "taps_no_shared_well.def"))
+    found = figures(run(gds, "taps_no_shared_well.txt"))
     assert found["logic", "p diffusion"] == pytest.approx(math.hypot(9670, 390), abs=0.1)
     assert found["logic", "n diffusion"] == pytest.approx(math.hypot(9670, 80), abs=0.1)
 
 
 def test_row_across_vgnd_serves_only_n_diffusion(gds):
-    found = figures(run(gds, "taps_across_vgnd.def"))
+    found = figures(run(gds, "taps_across_vgnd.txt"))
     # the flipped p tap below ends at 3.765, the n row's top is at 4.965
     assert found["logic", "n diffusion"] == pytest.approx(math.hypot(1390, 1200), abs=0.1)
     assert found["logic", "p diffusion"] == pytest.approx(math.hypot(9670, 390), abs=0.1)
 
 
 def test_block_without_taps_fails(gds, capsys):
-    result = run(gds, "taps_no_tap.def")
+    result = run(gds, "taps_no_tap.txt")
     assert math.isinf(result.worst.distance) and not result.passed
-    assert taps.main(["--def", str(CASES / "taps_no_tap.def"), "--gds", str(gds)]) == 1
+    assert taps.main(["--def", str(CASES / "taps_no_tap.txt"), "--gds", str(gds)]) == 1
     assert "worst no tap (logic" in capsys.readouterr().out
 
 
@@ -114,7 +114,7 @@ def test_block_without_taps_fails(gds, capsys):
 # Orientation
 # ----------------------------------------------------------------------------
 def test_flipped_and_mirrored_instances(gds):
-    found = figures(run(gds, "taps_flipped.def"))
+    found = figures(run(gds, "taps_flipped.txt"))
     expected = {
         # FS in ROW_1: p row 4.315 to 5.315, n tap of ROW_0 up to 3.765
         ("flip", "p diffusion"):       math.hypot(9670, 1550),
@@ -133,7 +133,7 @@ def test_flipped_and_mirrored_instances(gds):
 # ----------------------------------------------------------------------------
 # Worst of several
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("case", ["taps_order_worst_first.def", "taps_order_worst_last.def"])
+@pytest.mark.parametrize("case", ["taps_order_worst_first.txt", "taps_order_worst_last.txt"])
 def test_worst_instance_in_either_order(gds, case):
     result = run(gds, case)
     assert result.worst.instance == "far"
@@ -162,7 +162,7 @@ def test_farthest_point_between_two_taps():
 # Checkerboard of tapcell -distance 14
 # ----------------------------------------------------------------------------
 def test_checkerboard_row_start_by_hand(gds):
-    result = run(gds, "taps_checkerboard.def")
+    result = run(gds, "taps_checkerboard.txt")
     # By hand: the flipped row's own first tap is 27.6 um in, so the p
     # diffusion at its start (0.135 to 0.805, 4.315 to 5.315) is served by the
     # n tap of ROW_0 at 13.8 um (13.945 to 14.115, 3.235 to 3.765). Its corner
@@ -186,20 +186,20 @@ def test_missing_def_fails(gds, tmp_path, capsys):
 
 
 def test_missing_gds_names_the_cell(gds, capsys):
-    assert taps.main(["--def", str(CASES / "taps_missing_gds.def"), "--gds", str(gds)]) == 2
+    assert taps.main(["--def", str(CASES / "taps_missing_gds.txt"), "--gds", str(gds)]) == 2
     assert "huft__buf_4: no GDS at" in capsys.readouterr().err
 
 
 def test_garbled_component_names_file_and_line(gds):
-    with pytest.raises(taps.TapError, match=r"taps_garbled\.def:12: expected \( x y \)"):
-        run(gds, "taps_garbled.def")
+    with pytest.raises(taps.TapError, match=r"taps_garbled\.txt:12: expected \( x y \)"):
+        run(gds, "taps_garbled.txt")
 
 
 @pytest.mark.parametrize("case, message", [
-    ("taps_unknown_option.def", r":12: unknown option 'COLOUR' of component logic"),
-    ("taps_wrong_count.def", r":11: COMPONENTS gives 3, the section holds 2"),
-    ("taps_off_row.def", r":12: logic lies on no row"),
-    ("taps_wrong_orient.def", r":12: logic is placed FS on row ROW_0, which is N"),
+    ("taps_unknown_option.txt", r":12: unknown option 'COLOUR' of component logic"),
+    ("taps_wrong_count.txt", r":11: COMPONENTS gives 3, the section holds 2"),
+    ("taps_off_row.txt", r":12: logic lies on no row"),
+    ("taps_wrong_orient.txt", r":12: logic is placed FS on row ROW_0, which is N"),
 ])
 def test_component_that_cannot_be_judged_fails(gds, case, message):
     with pytest.raises(taps.TapError, match=case.replace(".", r"\.") + message):
@@ -207,15 +207,15 @@ def test_component_that_cannot_be_judged_fails(gds, case, message):
 
 
 def test_missing_components_section_fails(gds):
-    with pytest.raises(taps.TapError, match=r"taps_no_components\.def: no COMPONENTS"):
-        run(gds, "taps_no_components.def")
+    with pytest.raises(taps.TapError, match=r"taps_no_components\.txt: no COMPONENTS"):
+        run(gds, "taps_no_components.txt")
 
 
 def test_truncated_gds_fails(gds, tmp_path, capsys):
     for name in ("huft__inv_1", "huft__tap_1"):
         data = (gds / f"{name}.gds").read_bytes()
         (tmp_path / f"{name}.gds").write_bytes(data[:-40] if name == "huft__inv_1" else data)
-    assert taps.main(["--def", str(CASES / "taps_limit_inside.def"),
+    assert taps.main(["--def", str(CASES / "taps_limit_inside.txt"),
                       "--gds", str(tmp_path)]) == 2
     assert "huft__inv_1.gds" in capsys.readouterr().err
 
