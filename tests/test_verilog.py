@@ -1,12 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_verilog.py  Cell Verilog models and their specify delays
 # ----------------------------------------------------------------------------
+import shutil
+import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from huft.cells.catalogue import BY_NAME
+from huft.cells.catalogue import BY_NAME, Cell
 from huft.characterize import reader
+from huft.characterize.logic import FunctionError
 from huft.views import verilog
 
 CASES = Path(__file__).parent / "cases"
@@ -95,3 +99,228 @@ def test_garbled_liberty_names_the_file(tmp_path, capsys):
     case = CASES / "verilog_garbled.lib"
     assert verilog.main(["--lib", str(case), "--out", str(tmp_path)]) == 1
     assert f"{case}: can't be read" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+LATCH_LIB = CASES / "verilog_latch.lib"
+CFGLAT = Cell("huft__cfglat_1", (("Q", "IQ"), ("Q_N", "IQ_N")), ("D", "GATE", "RESET_B"),
+              ("Q", "Q_N"), 1, "sequential", 1, "CORE", None,
+              latch=(("enable", "GATE"), ("data_in", "D"), ("clear", "!RESET_B")))
+
+
+@pytest.fixture(scope="module")
+def latch_library():
+    return reader.read(LATCH_LIB)
+
+
+def latch_text(library, cell=CFGLAT):
+    return verilog.cell_text(cell, library, LATCH_LIB)
+
+
+# Entries of verilog_latch.lib read N.rc for table N, see its header.
+@pytest.mark.parametrize("path", [
+    "(D +=> Q)                    = (1.33, 2.33);",
+    "(posedge GATE => (Q +: D))   = (3.33, 4.33);",
+    "(RESET_B +=> Q)              = (5.33, 6.33);",
+    "(D -=> Q_N)                  = (7.33, 8.33);",
+    "(posedge GATE => (Q_N -: D)) = (9.33, 10.33);",
+    "(RESET_B -=> Q_N)            = (11.33, 12.33);",
+])
+def test_latch_delays_are_the_third_slew_and_load(latch_library, path):
+    assert path in latch_text(latch_library)
+
+
+def test_latch_delay_slew_picks_the_row(latch_library, monkeypatch):
+    monkeypatch.setattr(verilog, "POINT", (2, 1))
+    assert "(posedge GATE => (Q +: D))   = (3.32, 4.32);" in latch_text(latch_library)
+
+
+# Setup is greater on fall_constraint and hold on rise_constraint.
+def test_setup_and_hold_take_the_greater_table(latch_library):
+    assert ("$setuphold(negedge GATE, D, 14.22, 16.22, notifier);"
+            "             // GATE slew 0.2, D slew 0.3") in latch_text(latch_library)
+
+
+def test_recovery_removal_and_widths_take_the_table_of_their_edge(latch_library):
+    text = latch_text(latch_library)
+    assert "$recrem(posedge RESET_B, negedge GATE, 17.22, 18.22, notifier);" in text
+    assert "$width(posedge GATE, 19.2, 0, notifier);" in text
+    assert "$width(negedge RESET_B, 20.2, 0, notifier);" in text
+
+
+# The second slew of both pins lies on the diagonal, where a transposed table reads the same.
+def test_constraint_row_is_the_related_pin_slew(latch_library, monkeypatch):
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (2, 0))
+    text = latch_text(latch_library)
+    assert "$setuphold(negedge GATE, D, 14.31, 16.31, notifier);" in text
+    assert "// GATE slew 1.2, D slew 0.03" in text
+    assert "$recrem(posedge RESET_B, negedge GATE, 17.31, 18.31, notifier);" in text
+    assert "$width(posedge GATE, 19.3, 0, notifier);" in text
+    assert "$width(negedge RESET_B, 20.3, 0, notifier);" in text
+
+
+@pytest.mark.parametrize("point, entry", [((3, 0), "4, 1"), ((0, 3), "1, 4")])
+def test_constraint_point_past_the_table_fails(latch_library, monkeypatch, point, entry):
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", point)
+    with pytest.raises(reader.LibertyError, match=f"setup_falling rise_constraint: .* at {entry}"):
+        latch_text(latch_library)
+
+
+def test_latch_header_states_both_points(latch_library):
+    lines = latch_text(latch_library).splitlines()
+    assert "at the third slew and third load" in lines[3]
+    assert lines[4] == ("// Setup, hold, recovery and removal are at the second slew of the "
+                        "related pin")
+
+
+def test_latch_state_and_outputs(latch_library):
+    text = latch_text(latch_library)
+    assert "always @(D or GATE or RESET_B) begin" in text
+    assert "        if (RESET_B === 1'b0)\n            IQ = 1'b0;" in text
+    assert "assign Q   = IQ;\n    assign Q_N = IQ_N;" in text
+
+
+# No cell has a preset yet, so the state block is rendered without its Liberty.
+def test_preset_with_clear_possible_gives_x():
+    cell = replace(CFGLAT, inputs=("D", "GATE", "RESET_B", "SET_B"),
+                   latch=CFGLAT.latch + (("preset", "!SET_B"),))
+    text = verilog.TEMPLATE.render(
+        name=cell.name, source="none", point="", ports=cell.ports, directions=[], legal="",
+        latch=verilog.latch_model(cell, verilog.controls(cell)), constraint="", assigns=[],
+        paths=[], checks=[])
+    assert ("        if (SET_B === 1'b0)\n"
+            "            IQ = RESET_B !== 1'b1 ? 1'bx : 1'b1;\n"
+            "        else if (SET_B !== 1'b1 && IQ !== 1'b1)\n"
+            "            IQ = 1'bx;\n"
+            "        IQ_N = ~IQ;") in text
+
+
+# ----------------------------------------------------------------------------
+# Latch failures
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("case, message", [
+    ("verilog_latch_no_removal.lib",
+     "huft__cfglat_1 pin RESET_B removal_falling timing from GATE is missing"),
+    ("verilog_latch_no_hold_fall.lib",
+     "huft__cfglat_1 GATE->D hold_falling fall_constraint is missing"),
+])
+def test_missing_latch_group_names_cell_and_group(tmp_path, capsys, monkeypatch, case, message):
+    monkeypatch.setattr(verilog, "CELLS", [CFGLAT])
+    assert verilog.main(["--lib", str(CASES / case), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_garbled_latch_liberty_names_the_file(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(verilog, "CELLS", [CFGLAT])
+    case = CASES / "verilog_latch_garbled.lib"
+    assert verilog.main(["--lib", str(case), "--out", str(tmp_path)]) == 1
+    assert f"{case}: can't be read" in capsys.readouterr().err
+
+
+def test_swapped_constraint_template_fails():
+    library = reader.read(CASES / "verilog_latch_swapped.lib")
+    timing = library.get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0]
+    with pytest.raises(reader.LibertyError, match="takes constrained_pin_transition, "
+                                                  "related_pin_transition, not"):
+        reader.constraint_table(library, timing, "rise_constraint", "swapped")
+
+
+@pytest.mark.parametrize("latch, message", [
+    ((("enable", "GATE"),), "latch has no data_in"),
+    ((("enable", "GATE"), ("data_in", "D"), ("clocked_on", "GATE")),
+     "latch attribute clocked_on is not one of"),
+    ((("enable", "GATE & RESET_B"), ("data_in", "D")), "is not an input or its inverse"),
+    ((("enable", "GATE"), ("data_in", "D"), ("enable", "RESET_B")), "enable is given twice"),
+])
+def test_unusable_latch_attributes_fail(latch_library, latch, message):
+    with pytest.raises(FunctionError, match=message):
+        latch_text(latch_library, replace(CFGLAT, latch=latch))
+
+
+def test_sequential_cell_without_latch_fails(latch_library):
+    with pytest.raises(FunctionError, match="huft__cfglat_1: sequential cell with no latch"):
+        latch_text(latch_library, replace(CFGLAT, latch=()))
+
+
+# ----------------------------------------------------------------------------
+# Latch simulation
+# ----------------------------------------------------------------------------
+BENCH = CASES / "verilog_latch_bench.v"
+STEPS = [
+    ("power_up",         "x", "x"),
+    ("reset_gate_low",   "0", "1"),
+    ("release_low",      "0", "1"),
+    ("d_rises_closed",   "0", "1"),
+    ("open",             "1", "0"),
+    ("d_falls_open",     "0", "1"),
+    ("d_rises_open",     "1", "0"),
+    ("close",            "1", "0"),
+    ("d_falls_closed",   "1", "0"),
+    ("d_rises_closed_2", "1", "0"),
+    ("open_2",           "1", "0"),
+    ("reset_gate_high",  "0", "1"),
+    ("release_high",     "1", "0"),
+    ("close_2",          "1", "0"),
+    ("reset_gate_low_2", "0", "1"),
+    ("release_low_2",    "0", "1"),
+    ("gate_x_same",      "0", "1"),
+    ("gate_x_differs",   "x", "x"),
+    ("close_after_x",    "x", "x"),
+    ("reset_x_unknown",  "x", "x"),
+    ("reset_again",      "0", "1"),
+    ("reset_x_holds_0",  "0", "1"),
+    ("reset_x_open_d0",  "0", "1"),
+    ("reset_x_open_d1",  "x", "x"),
+    ("open_d_x",         "x", "x"),
+    ("open_d1",          "1", "0"),
+]
+
+# Steps that move one input, and the delay of each output from verilog_latch.lib.
+DELAYS = [
+    ("reset_gate_low", "Q", 6.33), ("reset_gate_low", "Q_N", 11.33),
+    ("open",           "Q", 3.33), ("open",           "Q_N", 10.33),
+    ("d_falls_open",   "Q", 2.33), ("d_falls_open",   "Q_N", 7.33),
+    ("d_rises_open",   "Q", 1.33), ("d_rises_open",   "Q_N", 8.33),
+    ("release_high",   "Q", 5.33), ("release_high",   "Q_N", 12.33),
+]
+
+
+def simulate(folder, library, *options):
+    model = folder / "huft__cfglat_1.v"
+    model.write_text(latch_text(library))
+    for command in (["iverilog", "-g2012", *options, "-o", str(folder / "bench.vvp"),
+                     str(BENCH), str(model)],
+                    ["vvp", "-n", str(folder / "bench.vvp")]):
+        run = subprocess.run(command, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+    return run.stdout.splitlines()
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
+                                  reason="Icarus Verilog is not installed")
+
+
+# signoff compiles the models with -g2012 alone, which leaves the specify block out.
+@needs_icarus
+def test_latch_model_steps(tmp_path, latch_library):
+    rows = [tuple(line.split()[1:]) for line in simulate(tmp_path, latch_library)
+            if line.startswith("STEP ")]
+    assert rows == STEPS
+
+
+@needs_icarus
+def test_latch_model_path_delays(tmp_path, latch_library):
+    applied, changes = {}, {}
+    for line in simulate(tmp_path, latch_library, "-gspecify"):
+        words = line.split()
+        if words[0] == "APPLY":
+            step = words[1]
+            applied[step] = float(words[2])
+        elif words[0] == "CHANGE":
+            changes.setdefault((step, words[1]), float(words[3]))
+    found = [(step, pin, round(changes[step, pin] - applied[step], 3))
+             for step, pin, _ in DELAYS]
+    assert found == DELAYS

@@ -80,3 +80,50 @@ def table(library, timing, name, what):
         raise LibertyError(f"{what}: values are {values.shape[0]} by {values.shape[-1]}, "
                            f"the indices {shape[0]} by {shape[1]}")
     return indices[0], indices[1], values
+
+
+# ----------------------------------------------------------------------------
+# Sequential groups
+# ----------------------------------------------------------------------------
+CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def typed_timing_group(pin_group, pin, timing_type, sense, what):
+    """The timing group from pin of one timing_type, and of one sense unless sense is None."""
+    found = [t for t in pin_group.get_groups("timing")
+             if pin in text(t.get("related_pin", "")).split()
+             and text(t.get("timing_type", "combinational")) == timing_type
+             and (sense is None or text(t.get("timing_sense", "")) == sense)]
+    kind = f"{timing_type} {sense}" if sense else timing_type
+    return one(found, f"{what} {kind} timing from {pin}")
+
+
+def constraint_table(library, timing, name, what):
+    """Indices and values of a constraint or pulse table, the related pin's slew first."""
+    what = f"{what} {name}"
+    group = one(timing.get_groups(name), what)
+    if not group.args:
+        raise LibertyError(f"{what} names no template")
+    template_name = text(group.args[0])
+    template = one(library.get_groups("lu_table_template", template_name),
+                   f"{what} template {template_name}")
+    # A template with its variables the other way round would give the wrong entry.
+    variables = [text(template.get(key)) for key in ("variable_1", "variable_2")
+                 if key in template]
+    if not variables or variables != list(CONSTRAINT_AXES[:len(variables)]):
+        raise LibertyError(f"{what}: template {template_name} takes "
+                           f"{', '.join(variables) or 'no variable'}, not "
+                           f"{CONSTRAINT_AXES[0]} then {CONSTRAINT_AXES[1]}")
+
+    indices = []
+    for key in ("index_1", "index_2")[:len(variables)]:
+        source = group if key in group else template
+        if key not in source:
+            raise LibertyError(f"{what} has no {key}")
+        indices.append(_array(source, key, what).ravel())
+    values = _array(group, "values", what)
+    sizes = [len(index) for index in indices]
+    if values.shape != tuple([1] * (2 - len(sizes)) + sizes):
+        raise LibertyError(f"{what}: values are {values.shape[0]} by {values.shape[-1]}, "
+                           f"the indices give {' by '.join(map(str, sizes))}")
+    return indices, values.reshape(sizes)

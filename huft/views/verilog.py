@@ -3,19 +3,26 @@
 # ----------------------------------------------------------------------------
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import jinja2
 
 from huft.build import write_atomic
 from huft.cells.catalogue import CELLS
 from huft.characterize import reader
-from huft.characterize.logic import CellLogic, FunctionError
+from huft.characterize.logic import CellLogic, Expression, FunctionError
 
 POINT     = (2, 2)                     # index_1 (slew) and index_2 (load), from 0
 ORDINALS  = ("first", "second", "third", "fourth", "fifth", "sixth", "seventh")
 ARROWS    = {("positive_unate",): "+=>", ("negative_unate",): "-=>",
              ("negative_unate", "positive_unate"): "=>"}
+
+CONSTRAINT_POINT = (1, 1)              # related pin slew and constrained pin slew, from 0
+ROLES            = ("enable", "data_in", "clear", "preset")
+FORCED           = {"clear": {"IQ": 0, "IQ_N": 1}, "preset": {"IQ": 1, "IQ_N": 0}}
+EDGES            = ("negedge", "posedge")
 TEMPLATE = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
@@ -77,18 +84,209 @@ def paths(cell, logic, library, source):
     return found
 
 
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Control:
+    """An input that enables, loads, clears or presets the latch at its active level."""
+    pin:    str
+    active: int
+
+    @property
+    def asserted(self):
+        return f"{self.pin} === 1'b{self.active}"
+
+    @property
+    def possible(self):
+        return f"{self.pin} !== 1'b{1 - self.active}"
+
+    @property
+    def onset(self):
+        return f"{EDGES[self.active]} {self.pin}"
+
+    @property
+    def release(self):
+        return f"{EDGES[1 - self.active]} {self.pin}"
+
+
+def controls(cell):
+    """{role: Control} from the cell's latch attributes."""
+    found = {}
+    for role, text in cell.latch:
+        if role not in ROLES:
+            raise FunctionError(f"{cell.name}: latch attribute {role} is not one of "
+                                f"{', '.join(ROLES)}")
+        if role in found:
+            raise FunctionError(f"{cell.name}: latch attribute {role} is given twice")
+        tree, active = Expression(text).tree, 1
+        while tree[0] == "!":
+            tree, active = tree[1], 1 - active
+        if tree[0] != "name" or tree[1] not in cell.inputs:
+            raise FunctionError(f"{cell.name}: latch {role} {text!r} is not an input "
+                                f"or its inverse")
+        found[role] = Control(tree[1], active)
+    for role in ("enable", "data_in"):
+        if role not in found:
+            raise FunctionError(f"{cell.name}: latch has no {role}")
+    return found
+
+
+def state_function(cell, output, text):
+    """The output's function and its level while the latch holds 1."""
+    function = Expression(text)
+    stray = sorted(set(function.names) - {"IQ", "IQ_N"})
+    if stray:
+        raise FunctionError(f"{cell.name}: function of {output} names {', '.join(stray)}, "
+                            f"which is no latch state")
+    high, low = function(FORCED["preset"]), function(FORCED["clear"])
+    if high == low:
+        raise FunctionError(f"{cell.name}: {output} does not follow the latch state")
+    return function, high
+
+
+def delay(library, pin_group, pin, output, timing_type, sense, what):
+    timing = reader.typed_timing_group(pin_group, pin, timing_type, sense, f"{what} pin {output}")
+    rise, fall = (table_point(library, timing, name, f"{what} {pin}->{output} {timing_type}")
+                  for name in ("cell_rise", "cell_fall"))
+    return f"({rise[0]!r}, {fall[0]!r});", f"slew {rise[1]!r}, load {rise[2]!r}"
+
+
+def latch_paths(cell, roles, library, source):
+    what = f"{source}: {cell.name}"
+    cell_group = reader.one(library.get_groups("cell", cell.name), f"{source}: cell {cell.name}")
+    data = roles["data_in"]
+    by_pin = sorted(roles.items(), key=lambda item: cell.inputs.index(item[1].pin))
+
+    found = []
+    for output, text in cell.functions:
+        function, high = state_function(cell, output, text)
+        pin_group = reader.one(cell_group.get_groups("pin", output), f"{what} pin {output}")
+        follows = high == data.active
+        for role, control in by_pin:
+            pin = control.pin
+            if role == "data_in":
+                timing_type = "combinational"
+                sense = "positive_unate" if follows else "negative_unate"
+                path = f"({pin} {'+=>' if follows else '-=>'} {output})"
+            elif role == "enable":
+                timing_type = "rising_edge" if control.active else "falling_edge"
+                sense = "non_unate"
+                path = f"({control.onset} => ({output} {'+:' if follows else '-:'} {data.pin}))"
+            else:
+                forced = function(FORCED[role])
+                timing_type = "preset" if forced else "clear"
+                positive = forced == control.active
+                sense = "positive_unate" if positive else "negative_unate"
+                path = f"({pin} {'+=>' if positive else '-=>'} {output})"
+            delays, point = delay(library, pin_group, pin, output, timing_type, sense, what)
+            found.append({"path": path, "delays": delays, "point": point})
+    return found
+
+
+def constraint_point(library, timing, names, what):
+    """The largest of the named tables at CONSTRAINT_POINT, with its slews."""
+    found = []
+    for name in names:
+        indices, values = reader.constraint_table(library, timing, name, what)
+        point = CONSTRAINT_POINT[:values.ndim]
+        if any(at >= size for at, size in zip(point, values.shape)):
+            raise reader.LibertyError(f"{what} {name}: a table of "
+                                      f"{' by '.join(map(str, values.shape))} has no entry at "
+                                      f"{', '.join(str(at + 1) for at in point)}")
+        found.append((float(values[point]),
+                      tuple(float(index[at]) for index, at in zip(indices, point))))
+    return max(found, key=lambda entry: entry[0])
+
+
+def latch_checks(cell, roles, library, source):
+    what = f"{source}: {cell.name}"
+    cell_group = reader.one(library.get_groups("cell", cell.name), f"{source}: cell {cell.name}")
+    enable, data = roles["enable"], roles["data_in"]
+    closing = "rising" if enable.active == 0 else "falling"
+    edge_table = ("fall_constraint", "rise_constraint")
+
+    def limit(pin, related, timing_type, names):
+        pin_group = reader.one(cell_group.get_groups("pin", pin), f"{what} pin {pin}")
+        timing = reader.typed_timing_group(pin_group, related, timing_type, None,
+                                           f"{what} pin {pin}")
+        value, slews = constraint_point(library, timing, names,
+                                        f"{what} {related}->{pin} {timing_type}")
+        pins = (related, pin)[:len(slews)]
+        return value, ", ".join(f"{name} slew {slew!r}" for name, slew in zip(pins, slews))
+
+    found = []
+    both = ("rise_constraint", "fall_constraint")
+    setup, setup_point = limit(data.pin, enable.pin, f"setup_{closing}", both)
+    hold, hold_point = limit(data.pin, enable.pin, f"hold_{closing}", both)
+    found.append((f"$setuphold({enable.release}, {data.pin}, {setup!r}, {hold!r}, notifier);",
+                  " and ".join(dict.fromkeys((setup_point, hold_point)))))
+
+    for role in ("clear", "preset"):
+        if role in roles:
+            control = roles[role]
+            names = (edge_table[1 - control.active],)
+            recovery, recovery_point = limit(control.pin, enable.pin, f"recovery_{closing}", names)
+            removal, removal_point = limit(control.pin, enable.pin, f"removal_{closing}", names)
+            found.append((f"$recrem({control.release}, {enable.release}, {recovery!r}, "
+                          f"{removal!r}, notifier);",
+                          " and ".join(dict.fromkeys((recovery_point, removal_point)))))
+
+    for role in ("enable", "clear", "preset"):
+        if role in roles:
+            control = roles[role]
+            width, point = limit(control.pin, control.pin, "min_pulse_width",
+                                 (edge_table[control.active],))
+            found.append((f"$width({control.onset}, {width!r}, 0, notifier);", point))
+    return [{"check": check, "point": point} for check, point in found]
+
+
+def latch_model(cell, roles):
+    pins = [pin for pin in cell.inputs if pin in {control.pin for control in roles.values()}]
+    data = roles["data_in"]
+    return SimpleNamespace(pins=pins, enable=roles["enable"],
+                           data=data.pin if data.active else f"~{data.pin}",
+                           clear=roles.get("clear"), preset=roles.get("preset"))
+
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
 def point_text():
     row, column = POINT
     return f"the {ORDINALS[row]} slew and {ORDINALS[column]} load"
 
 
+def constraint_text():
+    related, constrained = CONSTRAINT_POINT
+    return (f"Setup, hold, recovery and removal are at the {ORDINALS[related]} slew of the "
+            f"related pin and the {ORDINALS[constrained]} of the constrained pin, pulse widths "
+            f"at the {ORDINALS[related]} slew (ns). Setup and hold take the larger of "
+            f"rise_constraint and fall_constraint, the other checks the table of the edge "
+            f"that they check.")
+
+
 def cell_text(cell, library, source):
-    logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
     directions = (["input"] * len(cell.inputs + cell.supplies)
                   + ["output"] * len(cell.outputs))
+    common = {"name": cell.name, "source": Path(source).name, "point": point_text(),
+              "ports": cell.ports, "directions": list(zip(directions, cell.ports))}
+
+    if cell.latch:
+        roles = controls(cell)
+        return TEMPLATE.render(
+            **common, legal="", latch=latch_model(cell, roles), constraint=constraint_text(),
+            assigns=[(output, expression(state_function(cell, output, text)[0].tree))
+                     for output, text in cell.functions],
+            paths=latch_paths(cell, roles, library, source),
+            checks=latch_checks(cell, roles, library, source))
+    if cell.kind == "sequential":
+        raise FunctionError(f"{cell.name}: sequential cell with no latch attributes, "
+                            f"and only a latch has a model")
+
+    logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
     return TEMPLATE.render(
-        name=cell.name, source=Path(source).name, point=point_text(),
-        ports=cell.ports, directions=list(zip(directions, cell.ports)),
+        **common, latch=None, constraint="", checks=[],
         legal=expression(logic.legal.tree) if logic.legal else "",
         assigns=[(output, expression(function.tree))
                  for output, function in logic.functions.items()],
