@@ -179,6 +179,45 @@ delay is the tt Liberty's ``cell_rise`` and ``cell_fall`` at the third slew
 timing groups. The point is written in the first lines of every file.
 A cell with no output (huft__diode_2) gets a module with its ports only.
 
+A latch (huft__cfglat_1) takes its state from the ``latch`` entry of the
+catalogue, which names Liberty's enable, data_in, clear and preset, each as one
+input pin or its inverse. The state is held in IQ and IQ_N, and Q and Q_N are
+Liberty's functions of them. Clear is stronger than the enable, and clear and
+preset together give x. An unknown control gives x unless both of its levels
+would leave the same state, as in the kit's latch primitives, and a failed
+timing check sets the state to x through a notifier.
+
+The paths take the delay point above. The data pin is a level path
+(``D +=> Q``), the enable an edge path (``posedge GATE => (Q +: D)``), and a
+clear or preset a level path with the sense of its Liberty group, so that a
+clear released while the latch is open takes its ``cell_rise``. The timing
+checks are listed below. Each is taken at the second slew of the related pin
+and the second slew of the constrained pin, and the point is written in the
+first lines of the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Liberty group (pin, related pin)
+     - Table
+   * - ``$setuphold(negedge GATE, D, ...)``
+     - setup_falling, hold_falling (D, GATE)
+     - the larger of rise_constraint and fall_constraint
+   * - ``$recrem(posedge RESET_B, negedge GATE, ...)``
+     - recovery_falling, removal_falling (RESET_B, GATE)
+     - rise_constraint
+   * - ``$width(posedge GATE, ...)``
+     - min_pulse_width (GATE, GATE)
+     - rise_constraint
+   * - ``$width(negedge RESET_B, ...)``
+     - min_pulse_width (RESET_B, RESET_B)
+     - fall_constraint
+
+A negative hold or removal is written as read, while the function uses the
+undelayed inputs. Icarus Verilog ignores timing checks, so neither sign-off
+nor the tests exercise the notifier.
+
 6. Figures
 ==========
 
