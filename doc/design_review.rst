@@ -282,10 +282,17 @@ finding with what the project did and what covers it today.
        columns side by side, but every series stack (latches, flip-flops,
        NAND) will.
      - blocks the release of the storage cells
-     - Neighbouring signal columns sit 0.50 apart, or one of them drops its
-       licon next to the rail, and an internal series node that no other
-       terminal uses takes no contact. Built with the first series stack.
-     - ``plan:rule:series-column-pitch``; drc refuses such a cell today
+     - Neighbouring signal columns whose strips break li.3 lose the cut
+       next to the rail in the column with more cuts, or, with one cut
+       each, the gate between them widens to 0.50. A series node that no
+       other terminal uses takes no contact (template document, Section 5).
+     - ``test_one_cut_signal_columns_keep_the_series_pitch`` (0.495 widened,
+       0.50 kept), ``test_two_cut_signal_columns_leave_out_the_cut_by_the_rail``,
+       ``test_column_with_more_cuts_leaves_out_its_cut`` (both orders),
+       ``test_review_case_trims_the_n_row_and_leaves_one_net_alone``,
+       ``test_series_node_of_a_nand_takes_no_contact``,
+       ``test_series_node_that_another_terminal_uses_keeps_its_contact``,
+       ``test_spacing_for_a_gate_the_rows_lack_is_an_error``
    * - V2
      - Pins placed first ranked their spans by length and by other nets'
        contact heights anywhere in the cell before their own net's reach.
@@ -332,7 +339,7 @@ finding with what the project did and what covers it today.
      - blocks the release of a cell that does it
      - The stack refuses a crossing strap within poly.2 of other poly.
      - ``test_poly_crossing_over_another_gate_is_an_error``,
-       ``test_poly_crossing_keeps_poly2_to_the_end_caps_below``
+       ``test_poly_crossing_keeps_poly2_to_the_contact_pads``
    * - V7
      - A notch fill between two shapes of one net that face each other
        over 0.055 left a li1 neck narrower than li.1.

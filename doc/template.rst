@@ -211,13 +211,43 @@ it. The router keeps the rest of the branch clear of them.
 
 A cell may also set the placement itself. A gate may be given its own
 distances to its two columns (each 0.21 or more), and the first column may
-lie further in than 0.26. A net may take one gate contact in each row, and a
-net whose n gate and p gate lie apart may be joined by a poly crossing, a
-0.15 poly strap across the channel at a stated height. Two gate contacts whose
-npc boxes lie closer than npc.2 get one npc box over both, and boxes merge
-until no two are closer than npc.2. A merged box stays in the contact band,
-so it keeps npc.4 (0.09) to the gates. A crossing strap must keep poly.2
-from the poly of every other net, end caps included.
+lie further in than 0.26. A contact may be limited to the net's gates in one
+row or to one gate, so that a net with gates in several places takes a
+contact in each. Two gate contacts whose npc boxes lie closer than npc.2 get
+one npc box over both, and boxes merge until no two are closer than npc.2. A
+merged box stays in the contact band, so it keeps npc.4 (0.09) to the gates.
+
+Pass gates are contacted by the transmission-gate part
+(``huft/layout/gate.py``), and a cell never asks for their contacts. A pass
+gate is a column whose nfet and pfet take different nets and whose
+diffusions carry the same two nets. A column whose gates take the pair of
+such a gate counts as one too, as the clocked inverter of a latch does. The
+part places the contacts and crossings given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Item
+     - y
+     - Placement
+   * - n gate contact
+     - 1.19
+     - on the nfet's gate, first channel track
+   * - p gate contact
+     - 2.21
+     - on the pfet's gate, fourth channel track
+   * - crossing
+     - 1.70
+     - where two neighbouring pass gates take swapped selects, the first
+       gate's n select runs on a 0.15 poly strap to the second gate's p
+       gate and takes its n contact only; the other select takes one
+       contact on each of its gates
+
+The stack places these contacts by the same choices as any other. A
+crossing strap must keep poly.2 from the poly of every other net, end caps
+and contact pads included, which with contacts on 1.19 and 2.21 leaves it
+between 1.64 and 1.76.
 
 5. Contacts
 ===========
@@ -228,6 +258,16 @@ li1 covers the column with 0.08 beyond the end cuts along the column. Where
 the column's net is not the rail's own, the cut next to the rail takes its
 0.08 across the column instead (li.5), so that the strip keeps 0.17 from the
 li1 rail.
+
+That pad is 0.33 wide, so two signal columns side by side at the 0.42 pitch
+leave 0.09 of li1 space where li.3 asks 0.17. Where two neighbouring
+columns both carry contacted signal nets and their strips break li.3, the
+stack leaves out the cut next to the rail in the column that holds more
+cuts (the right one where they hold as many), and that column's strip keeps
+its enclosure along the column. Where each holds one cut (W = 0.42), the
+gate between them is widened until the strips keep li.3, which is a pitch
+of 0.50. A series node that no other terminal uses (the node between the
+two nfets of a NAND) takes no contact and no li1.
 
 A gate contact is a licon with a poly pad of 0.27 x 0.33, npc 0.1 beyond the
 licon on every side and a li1 pad of 0.17 x 0.33.
@@ -364,9 +404,9 @@ write the same bytes, whatever Python's hash seed.
 
 ``huft__tgmux2_1`` passes A0 and A1 to xi through two pass gates and restores
 X by two inverters. Its select pair crosses, because S_N drives the n gate of
-the A0 pass gate and the p gate of the A1 pass gate. S_N crosses in poly at
-y = 1.70, with one contact on its n gate, and S takes one contact on each of
-its gates. Each pass-gate gate sits between two li1 branches (A0, xi, A1) and
+the A0 pass gate and the p gate of the A1 pass gate. The transmission-gate
+part therefore crosses S_N in poly, with one contact on its n gate, and
+gives S one contact on each of its gates (Section 4). Each pass-gate gate sits between two li1 branches (A0, xi, A1) and
 takes 0.34 to the column on its outer side and 0.46 to xi, so that both gates
 lie on vertical tracks (0.69 and 1.61) and the select pins run along their
 own gate lines.

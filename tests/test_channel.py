@@ -187,7 +187,10 @@ def test_routed_cells_keep_junctions_of_two_nets_off_neighbouring_tracks(cell):
 # Pin placement on a wide multiplexer
 # ----------------------------------------------------------------------------
 def pass_gate_groups(groups):
-    """Pass-gate pairs as in huft__tgmux2_1, each select with its own pins."""
+    """Pass-gate pairs as in huft__tgmux2_1, each select with its own pins.
+
+    The transmission-gate part contacts the selects on their own gates.
+    """
     n, p, contacts, pins, spacing = [], [], [], [], {}
     for group in range(groups):
         low, high = f"A{2 * group}", f"A{2 * group + 1}"
@@ -199,8 +202,6 @@ def pass_gate_groups(groups):
         spacing[2 * group] = (340 if group == 0 else 520, 460)
         spacing[2 * group + 1] = (460, 340)
         for select in (2 * group, 2 * group + 1):
-            contacts += [Contact(f"S{select}", TRACKS[0], row="n"),
-                         Contact(f"S{select}_N", TRACKS[3], row="p")]
             pins += [f"S{select}", f"S{select}_N"]
         pins += [low, high]
     n += ["|", "xb", "xi", "VGND", "xb", "X"]

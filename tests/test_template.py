@@ -5,6 +5,7 @@ import pytest
 
 from huft import rules, tech
 from huft.cells.catalogue import CELLS
+from huft.layout.gate import Crossing, TransmissionGate
 from huft.layout.shapes import CellLayout, LayoutError
 from huft.layout.stack import Contact, Row, Stack
 from huft.layout.transistor import Transistor
@@ -134,39 +135,65 @@ def test_gate_spacing_below_the_column_distance_is_an_error(left, fails):
         assert row.gate_positions == [260 + left]
 
 
-def crossed_pair(crossings):
+def crossed_pair(part=None):
     n = ["A", "S", "X", "T", "B"]
     p = ["A", "T", "X", "S", "B"]
-    return Stack("huft__probe", n, p, 650, 1000, crossings=crossings)
+    return Stack("huft__probe", n, p, 650, 1000, part=part)
+
+
+class FarPairs(TransmissionGate):
+    """A part that crosses any two pass gates with swapped selects."""
+
+    @staticmethod
+    def crossed(first, second):
+        return (second.n_select, second.p_select) == (first.p_select, first.n_select)
+
+
+class FixedPlan(TransmissionGate):
+    """A part that hands the stack one given crossing."""
+
+    def __init__(self, crossing):
+        super().__init__()
+        self.given = crossing
+
+    def plan(self, gates):
+        contacts, _ = super().plan(gates)
+        return contacts, [self.given]
 
 
 def test_poly_crossing_joins_the_n_gate_to_the_p_gate():
     import gdstk
-    stack = crossed_pair([("S", 1700)])
+    stack = crossed_pair()
     shapes = [rect for net, rect in stack._poly() if net == "S"]
     polygons = [gdstk.rectangle(r[:2], r[2:]) for r in shapes]
     assert len(gdstk.boolean(polygons, [], "or")) == 1
+    first, second = stack.n.gate_positions
+    half = tech.GATE_LENGTH // 2
     strap = [r for r in shapes if r[1] == 1625 and r[3] == 1775]
-    assert strap == [(395, 1625, 965, 1775)]
+    assert strap == [(first - half, 1625, second + half, 1775)]
     others = [rect for net, rect in stack._poly() if net == "T"]
     assert all(r[3] <= 1625 - tech.RULES["poly.2"] or r[1] >= 1775 + tech.RULES["poly.2"]
-               for r in others if r[0] < 965 and r[2] > 395)
+               for r in others if r[0] < second + half and r[2] > first - half)
 
 
 @pytest.mark.parametrize("y", [tech.CONTACT_BAND[0] - 5, tech.CONTACT_BAND[1] + 5])
 def test_poly_crossing_outside_the_band_is_an_error(y):
     with pytest.raises(LayoutError, match=rf"huft__probe: poly crossing of S at y = {y}"):
-        crossed_pair([("S", y)])
+        crossed_pair(TransmissionGate(crossing=y))
 
 
-@pytest.mark.parametrize("y, fails", [(1295, True), (1300, False)])
-def test_poly_crossing_keeps_poly2_to_the_end_caps_below(y, fails):
-    # T's n gate ends at 1015 (the n row's top and the 0.13 end cap)
-    if fails:
-        with pytest.raises(LayoutError, match=r"poly crossing of S .* within poly.2 of T"):
-            crossed_pair([("S", y)])
+@pytest.mark.parametrize("y, blocked", [(1635, 1190), (1640, None), (1760, None),
+                                        (1765, 2210)])
+def test_poly_crossing_keeps_poly2_to_the_contact_pads(y, blocked):
+    # T's pads reach up to 1355 on its n gate (contact at 1190) and down to
+    # 2045 on its p gate (contact at 2210); the strap is 150 tall, so T's
+    # contact finds no place once the strap comes within poly.2 of its pad
+    if blocked:
+        with pytest.raises(LayoutError, match=rf"huft__probe: no place .* contact of T at "
+                                              rf"y = {blocked} nm"):
+            crossed_pair(TransmissionGate(crossing=y))
     else:
-        assert crossed_pair([("S", y)]).crossings == {"S": y}
+        assert crossed_pair(TransmissionGate(crossing=y)).crossings[0].y == y
 
 
 def test_poly_crossing_over_another_gate_is_an_error():
@@ -174,25 +201,25 @@ def test_poly_crossing_over_another_gate_is_an_error():
     p = ["A", "T", "X", "G", "Y", "S", "B"]
     with pytest.raises(LayoutError, match=r"huft__probe: poly crossing of S at y = 1700 nm "
                                           r"comes within poly.2 of G"):
-        Stack("huft__probe", n, p, 650, 1000, crossings=[("S", 1700)])
+        Stack("huft__probe", n, p, 650, 1000, part=FarPairs())
 
 
 @pytest.mark.parametrize("net", ["A", "Q"])
 def test_poly_crossing_of_a_net_without_two_gates_is_an_error(net):
     with pytest.raises(LayoutError, match=rf"huft__probe: a poly crossing of {net} needs"):
-        crossed_pair([(net, 1700)])
+        crossed_pair(FixedPlan(Crossing(net, 1700, 0, 1)))
 
 
-def test_net_takes_one_contact_in_each_row():
+def test_swapped_pass_gates_cross_once_and_the_other_select_takes_two_contacts():
     n = ["A", "S", "X", "T", "B"]
     p = ["A", "T", "X", "S", "B"]
-    stack = Stack("huft__probe", n, p, 650, 1000, wide=(0, 1), crossings=[("T", 1700)],
-                  contacts=[Contact("S", tech.CHANNEL_TRACKS[0], row="n"),
-                            Contact("S", tech.CHANNEL_TRACKS[3], row="p")])
-    assert (stack.sites["S.n"].x, stack.sites["S.p"].x) == (600, 1280)
+    stack = Stack("huft__probe", n, p, 650, 1000, wide=(0, 1))
+    assert stack.crossings == [Crossing("S", 1700, 0, 1)]
+    places = {key: (site.x, site.y) for key, site in stack.sites.items()}
+    assert places == {"S.n0": (600, 1190), "T.p0": (600, 2210), "T.n1": (1280, 1190)}
     with pytest.raises(LayoutError, match=r"asked twice for one net"):
-        Stack("huft__probe", n, p, 650, 1000, contacts=[Contact("S", 1530, row="n"),
-                                                        Contact("S", 1870, row="n")])
+        Stack("huft__probe", ["A", "S", "X", "S", "B"], ["A", "S", "X", "S", "B"], 650, 1000,
+              contacts=[Contact("S", 1530, row="n"), Contact("S", 1870, row="n")])
 
 
 @pytest.mark.parametrize("rise, boxes", [(635, 1), (640, 2)])
@@ -238,6 +265,107 @@ def test_contact_just_outside_the_band_is_an_error(y):
     with pytest.raises(LayoutError, match=rf"huft__probe: gate contact of A at y = {y} nm"):
         Stack("huft__probe", *both_rows(["VGND", "A", "VGND"]), 650, 1000,
               contacts=[Contact("A", y)])
+
+
+# ----------------------------------------------------------------------------
+# Series columns (router review, V1)
+# ----------------------------------------------------------------------------
+SERIES_N = ["VGND", "A", "Y", "B", "Z"]
+SERIES_P = ["VPWR", "A", "Y", "B", "Z"]
+
+
+def strip_gap(stack, kind, left, right):
+    row = stack.n if kind == "n" else stack.p
+    return min(gap(a, b) for a in stack._column_rects(row, row.column(left), row.columns[left][1])
+               for b in stack._column_rects(row, row.column(right), row.columns[right][1]))
+
+
+def gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+@pytest.mark.parametrize("sides, pitch", [((245, 250), 500), ((250, 250), 500),
+                                          ((210, 210), 500), ((255, 250), 505)])
+def test_one_cut_signal_columns_keep_the_series_pitch(sides, pitch):
+    # one licon a column at W = 0.42, each pad 0.33 wide across the column:
+    # 0.495 apart is widened, 0.50 is kept
+    stack = Stack("huft__probe", SERIES_N, SERIES_P, 420, 420, wide={1: sides})
+    for row in (stack.n, stack.p):
+        assert row.column(2) - row.column(1) == pitch
+    assert stack.trim == {"n": frozenset(), "p": frozenset()}
+    assert strip_gap(stack, "n", 1, 2) >= tech.RULES["li.3"]
+
+
+def test_two_cut_signal_columns_leave_out_the_cut_by_the_rail():
+    stack = Stack("huft__probe", SERIES_N, SERIES_P, 650, 1000)
+    assert stack.n.column(2) - stack.n.column(1) == tech.GATE_PITCH
+    assert stack.trim == {"n": frozenset({2}), "p": frozenset({2})}
+    for kind in ("n", "p"):
+        assert strip_gap(stack, kind, 1, 2) >= tech.RULES["li.3"]
+    layout = CellLayout("huft__probe", stack.width)
+    stack.draw(layout)
+    z = stack.n.column(2)
+    cuts = [r for r in layout.on("licon1.drawing") if r.x0 < z < r.x1]
+    assert len(cuts) == 1 + 2                  # one n cut left, two of the three p cuts
+
+
+def test_review_case_trims_the_n_row_and_leaves_one_net_alone():
+    # the router review's case: c and b differ in the n row, b and b are one net
+    stack = Stack("huft__probe", ["c", "g", "b", "g", "VGND"], ["b", "g", "b", "g", "VPWR"],
+                  650, 1000, pins=("c", "b", "g"))
+    assert stack.trim == {"n": frozenset({1}), "p": frozenset()}
+    assert stack.n.column(1) - stack.n.column(0) == tech.GATE_PITCH
+    assert strip_gap(stack, "n", 0, 1) >= tech.RULES["li.3"]
+
+
+@pytest.mark.parametrize("widths, trimmed", [([420, 650, 650], 2), ([650, 650, 420], 1)])
+def test_column_with_more_cuts_leaves_out_its_cut(widths, trimmed):
+    # Y sits between gates A and B, Z between B and C; a column keeps all its
+    # cuts where any finger beside it holds one cut only
+    n = ["VGND", "A", "Y", "B", "Z", "C", "VGND"]
+    p = ["VPWR", "A", "Y", "B", "Z", "C", "VPWR"]
+    stack = Stack("huft__probe", n, p, widths, 1000)
+    assert stack.trim["n"] == frozenset({trimmed})
+    assert stack.n.column(2) - stack.n.column(1) == tech.GATE_PITCH
+    assert strip_gap(stack, "n", 1, 2) >= tech.RULES["li.3"]
+
+
+def test_series_node_of_a_nand_takes_no_contact():
+    from huft.cells.frame import routed_cell
+    n = ["Y", "A", "x", "B", "VGND"]
+    p = ["VPWR", "A", "Y", "B", "VPWR"]
+    layout, stack, _ = routed_cell("huft__probe", n, p, [Contact("A", tech.CHANNEL_TRACKS[1]),
+                                                         Contact("B", tech.CHANNEL_TRACKS[3])],
+                                   pins=("A", "B", "Y"))
+    assert stack.bare == {"x"}
+    x = stack.n.column(1)
+    assert not [r for r in layout.on("licon1.drawing") if r.x0 < x < r.x1 and r.y1 < 1000]
+    assert not [r for r in layout.on("li1.drawing") if r.x0 < x < r.x1 and 0 < r.y0 < 1000]
+
+
+@pytest.mark.parametrize("n, p, pins", [
+    (["Y", "A", "x", "B", "VGND"], ["VPWR", "A", "Y", "B", "VPWR"], ("x",)),
+    (["Y", "A", "x", "B", "VGND"], ["VPWR", "A", "x", "B", "VPWR"], ()),
+    (["Y", "A", "x", "x", "VGND"], ["VPWR", "A", "Y", "x", "VPWR"], ()),
+])
+def test_series_node_that_another_terminal_uses_keeps_its_contact(n, p, pins):
+    stack = Stack("huft__probe", n, p, 650, 1000, pins=pins)
+    assert stack.bare == frozenset()
+
+
+def test_spacing_for_a_gate_the_rows_lack_is_an_error():
+    with pytest.raises(LayoutError, match=r"huft__probe: spacing given for gate 2, and the "
+                                          r"rows hold 2 gates"):
+        Stack("huft__probe", SERIES_N, SERIES_P, 650, 1000, wide={2: (250, 250)})
+
+
+def test_trimming_a_one_cut_column_is_an_error():
+    with pytest.raises(LayoutError, match=r"huft__probe: nfet W = 420 nm holds one licon"):
+        Transistor("huft__probe", "n", 420, 470, ("Y", "A", "Z"), trim=(260,))
+    with pytest.raises(LayoutError, match=r"huft__probe: trimmed column \[300\]"):
+        Transistor("huft__probe", "n", 650, 470, ("Y", "A", "Z"), trim=(300,))
 
 
 # ----------------------------------------------------------------------------

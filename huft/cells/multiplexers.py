@@ -25,10 +25,8 @@ def tgmux2_1(name="huft__tgmux2_1"):
     first = tech.column_x(1) - tech.WIDE_PITCH // 2
     spacing = {0: (tech.WIDE_PITCH // 2, tech.COLUMN_PITCH),
                1: (tech.COLUMN_PITCH, tech.WIDE_PITCH // 2)}
-    contacts = [Contact("S_N", TRACK["t1"], row="n"), Contact("S", TRACK["t4"], row="p"),
-                Contact("S", TRACK["t1"], row="n"), Contact("xi", TRACK["t4"]),
-                Contact("xb", TRACK["t2"])]
+    contacts = [Contact("xi", TRACK["t4"]), Contact("xb", TRACK["t2"])]
     layout, _, _ = routed_cell(name, n_sequence, p_sequence, contacts,
                                pins=("A0", "A1", "S", "S_N", "X"), first=first,
-                               wide=spacing, crossings=[("S_N", 1700)])
+                               wide=spacing)
     return layout

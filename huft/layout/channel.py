@@ -61,7 +61,7 @@ def stack_nets(stack, pins=()):
     found = {}
     for row in (stack.n, stack.p):
         for x, net in row.columns:
-            if net not in SUPPLIES:
+            if net not in SUPPLIES and net not in stack.bare:
                 found.setdefault(net, []).append(Terminal(row.kind, x))
     for site in stack.sites.values():
         if site.tie is None:

@@ -1,41 +1,22 @@
 # ----------------------------------------------------------------------------
 # stack.py  Gates and transistors placed side by side along a row
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 from huft import tech
+from huft.layout.gate import TransmissionGate
 from huft.layout.shapes import LayoutError, gap as _gap
-from huft.layout.transistor import (PAD_LI, PAD_NPC, PAD_POLY, Transistor,
-                                    check_contact_height, gate_contact)
+from huft.layout.transistor import (PAD_LI, PAD_NPC, PAD_POLY, SUPPLIES, Contact,
+                                    Transistor, check_contact_height, gate_contact)
 from huft.layout.wire import Path
 
 BREAK = "|"
-SUPPLIES = ("VGND", "VPWR")
 HALF_GATE = tech.GATE_LENGTH // 2
 HALF_LI = tech.RULES["li.1"] // 2
 JOG_CLEAR = tech.RULES["li.3"] + HALF_LI
 
 REMEDIES = ("gate-line", "supply-column", "jog", "met1-join", "wide-pitch")
-
-
-@dataclass(frozen=True)
-class Contact:
-    """A gate contact asked for by a cell.
-
-    tie names the row (n or p) whose diffusion in the contact's column the
-    pad joins on li1, as a decap's gate joins the opposite rail. row limits
-    the contact to the net's gates in that row, so that a net whose n and p
-    gates lie apart can take one contact on each.
-    """
-    net: str
-    y: int
-    tie: str = None
-    row: str = None
-
-    @property
-    def key(self):
-        return self.net if self.row is None else f"{self.net}.{self.row}"
-
 
 @dataclass(frozen=True)
 class Site:
@@ -69,16 +50,20 @@ class Row:
     Gates sharing a column sit one gate pitch apart, a BREAK between two
     diffusion nets puts their columns one break pitch apart, and gates
     listed in wide get the wide pitch. wide may also map a gate's index to
-    its distances from its left and right columns.
+    its distances from its left and right columns. Columns of the nets in
+    bare take no contact, and the columns whose indexes are in trim leave
+    out the cut next to the rail.
     """
 
     def __init__(self, cell, kind, sequence, widths, first=tech.FIRST_COLUMN, wide=(),
-                 flavour=None):
+                 flavour=None, bare=(), trim=()):
         spacing = _spacing(cell, wide)
         self.cell = cell
         self.kind = kind
         self.columns = []
         self.gates = []
+        self.bare = frozenset(bare)
+        self.trim = frozenset(trim)
         if first < tech.FIRST_COLUMN:
             raise LayoutError(f"{cell}: first contact column at {first} nm lies closer than "
                               f"{tech.FIRST_COLUMN} nm to the cell side")
@@ -112,8 +97,11 @@ class Row:
                            left_net]
                 x += left + right
                 gate_index += 1
+        trimmed = {self.columns[index][0] for index in self.trim}
         self.transistors = [
-            Transistor(cell, kind, width, gx, (left, net, right), flavour=flavour, columns=columns)
+            Transistor(cell, kind, width, gx, (left, net, right), flavour=flavour, columns=columns,
+                       contacts=(left not in self.bare, right not in self.bare),
+                       trim=trimmed & set(columns))
             for gx, net, width, columns, left, right in self.gates]
 
     def _walk(self, tokens):
@@ -161,33 +149,58 @@ class Stack:
     to the neighbouring li1 and poly.2 to the neighbouring gates. Remedies
     that cost no width are tried first, in the order of REMEDIES. Where none
     fits, a gate of the net takes the wide pitch and the whole stack is
-    placed again.
+    placed again. The contacts and crossings of pass gates come from the
+    transmission-gate part, and cells ask only for those of other gates.
     """
 
     def __init__(self, cell, n_sequence, p_sequence, n_width, p_width, contacts=(),
-                 wide=(), p_flavour="hvt", pins=(), first=tech.FIRST_COLUMN, crossings=()):
+                 wide=(), p_flavour="hvt", pins=(), first=tech.FIRST_COLUMN, part=None):
         self.cell = cell
         self.pins = frozenset(pins)
-        self.requests = list(contacts)
-        self.crossings = dict(crossings)
-        keys = [request.key for request in self.requests]
-        if len(set(keys)) != len(keys):
-            raise LayoutError(f"{cell}: a gate contact is asked twice for one net")
+        self.part = part or TransmissionGate()
+        self.asked = list(contacts)
         spacing = _spacing(cell, wide)
-        while True:
-            self.n = Row(cell, "n", n_sequence, n_width, first=first, wide=spacing)
+
+        def place(trim):
+            self.n = Row(cell, "n", n_sequence, n_width, first=first, wide=spacing,
+                         bare=self.bare, trim=trim["n"])
             self.p = Row(cell, "p", p_sequence, p_width, first=first, wide=spacing,
-                         flavour=p_flavour)
+                         flavour=p_flavour, bare=self.bare, trim=trim["p"])
             self.wide = frozenset(spacing)
+
+        self.bare = frozenset()
+        trim = {"n": set(), "p": set()}
+        place(trim)
+        self._check_spacing(spacing)
+        self.bare = self._series_nodes()
+        while True:
+            place(trim)
+            step = self._series_step()
+            if step is not None:
+                kind, what, index, add = step
+                if what == "trim":
+                    trim[kind].add(index)
+                else:
+                    left, right = spacing.get(index, (tech.GATE_TO_COLUMN,) * 2)
+                    half = add // 2 // tech.GRID * tech.GRID
+                    spacing[index] = (left + half, right + add - half)
+                continue
+            self.passes = self.part.find(self.n, self.p)
+            made, self.crossings = self.part.plan(self.passes)
+            self.requests = made + self.asked
+            keys = [request.key for request in self.requests]
+            if len(set(keys)) != len(keys):
+                raise LayoutError(f"{cell}: a gate contact is asked twice for one net")
             self._check_crossings()
             failed = self._plan()
             if failed is None:
                 break
-            gate = self._next_wide(failed.net, spacing)
+            gate = self._next_wide(failed, spacing)
             if gate is None:
                 raise LayoutError(f"{cell}: no place in the channel for the gate contact "
                                   f"of {failed.net} at y = {failed.y} nm")
             spacing[gate] = (tech.WIDE_PITCH // 2,) * 2
+        self.trim = {kind: frozenset(indexes) for kind, indexes in trim.items()}
         self._check_straps()
 
     @property
@@ -197,34 +210,131 @@ class Stack:
         sites = -(-need // tech.SITE_WIDTH)
         return sites * tech.SITE_WIDTH
 
+    def _check_spacing(self, spacing):
+        count = max(len(self.n.gates), len(self.p.gates))
+        for index in spacing:
+            if not 0 <= index < count:
+                raise LayoutError(f"{self.cell}: spacing given for gate {index}, and the "
+                                  f"rows hold {count} gates")
+
+    # ------------------------------------------------------------------------
+    # Series columns
+    # ------------------------------------------------------------------------
+    def _series_nodes(self):
+        """Nets of a column between two gates of one row that nothing else uses.
+
+        Such a node (the one between the two series nfets of a NAND) takes no
+        contact, so its column has no li1.
+        """
+        gate_nets = {gate[1] for row in (self.n, self.p) for gate in row.gates}
+        asked = {request.net for request in self.asked}
+        columns = [(row, x, net) for row in (self.n, self.p) for x, net in row.columns]
+        found = set()
+        for row, x, net in columns:
+            if (net in SUPPLIES or net in self.pins or net in gate_nets or net in asked
+                    or sum(1 for _, _, other in columns if other == net) != 1):
+                continue
+            if sum(1 for transistor in row.transistors if x in transistor.columns) == 2:
+                found.add(net)
+        return frozenset(found)
+
+    def _series_step(self):
+        """The first change that two neighbouring signal columns need, or None.
+
+        Two contacted signal columns whose li1 strips come closer than li.3
+        (0.42 apart, where each pad next to the rail is 0.33 wide) are mended
+        by leaving out the cut next to the rail in the column that holds more
+        cuts (the right one where they hold as many), or, where each holds one
+        cut, by widening the gate between them until the strips keep li.3.
+        Returns (row kind, "trim", column index, 0) or (row kind, "widen",
+        gate index, nm to add).
+        """
+        for row in (self.n, self.p):
+            for index, ((left_x, left), (right_x, right)) in enumerate(
+                    zip(row.columns, row.columns[1:])):
+                if left == right or any(net in SUPPLIES or net in self.bare
+                                        for net in (left, right)):
+                    continue
+                short = self._strip_shortfall(row, left_x, left, right_x, right)
+                if short <= 0:
+                    continue
+                cuts = [1 if index + side in row.trim else
+                        min(len(transistor.contact_centres()) for transistor in row.transistors
+                            if x in transistor.columns)
+                        for side, x in enumerate((left_x, right_x))]
+                if max(cuts) >= 2:
+                    side = 1 if cuts[1] >= cuts[0] else 0
+                    return (row.kind, "trim", index + side, 0)
+                gate = next((number for number, gate in enumerate(row.gates)
+                             if gate[3] == (left_x, right_x)), None)
+                if gate is None:
+                    raise LayoutError(f"{self.cell}: {row.kind} row columns of {left} and "
+                                      f"{right} at {left_x} and {right_x} nm break li.3")
+                return (row.kind, "widen", gate, short)
+        return None
+
+    def _strip_shortfall(self, row, left_x, left, right_x, right):
+        """nm that the right column must move out for its strip to keep li.3."""
+        space = tech.RULES["li.3"]
+        short = 0
+        for a in self._column_rects(row, left_x, left):
+            for b in self._column_rects(row, right_x, right):
+                if _gap(a, b) >= space:
+                    continue
+                dy = max(a[1] - b[3], b[1] - a[3], 0)
+                need = math.ceil(math.sqrt(space * space - dy * dy))
+                short = max(short, need - (b[0] - a[2]))
+        return -(-short // tech.GRID) * tech.GRID
+
+    def _column_rects(self, row, x, net):
+        return [rect for transistor in row.transistors if x in transistor.columns
+                for rect in transistor.strip_rects(x, net)]
+
+    # ------------------------------------------------------------------------
+    # Crossings
+    # ------------------------------------------------------------------------
+    def _crossing_gates(self, crossing):
+        n_gate = (self.n.gates[crossing.n_index]
+                  if 0 <= crossing.n_index < len(self.n.gates) else None)
+        p_gate = (self.p.gates[crossing.p_index]
+                  if 0 <= crossing.p_index < len(self.p.gates) else None)
+        if (n_gate is None or p_gate is None or n_gate[1] != crossing.net
+                or p_gate[1] != crossing.net or n_gate[0] == p_gate[0]):
+            raise LayoutError(f"{self.cell}: a poly crossing of {crossing.net} needs one n gate "
+                              f"and one p gate of it in different places")
+        return n_gate[0], p_gate[0]
+
     def _check_crossings(self):
-        for net, y in self.crossings.items():
-            n_gates = [t for t in self.n.transistors if t.gate == net]
-            p_gates = [t for t in self.p.transistors if t.gate == net]
-            if len(n_gates) != 1 or len(p_gates) != 1 or n_gates[0].x == p_gates[0].x:
-                raise LayoutError(f"{self.cell}: a poly crossing of {net} needs one n gate "
-                                  f"and one p gate of it in different places")
+        for crossing in self.crossings:
+            self._crossing_gates(crossing)
             # the strap keeps to the band of the gate contacts, clear of both rows
             low, high = tech.CONTACT_BAND
-            if not low <= y <= high:
-                raise LayoutError(f"{self.cell}: poly crossing of {net} at y = {y} nm lies "
-                                  f"outside the channel band {low} to {high} nm")
+            if not low <= crossing.y <= high:
+                raise LayoutError(f"{self.cell}: poly crossing of {crossing.net} at "
+                                  f"y = {crossing.y} nm lies outside the channel band "
+                                  f"{low} to {high} nm")
+
+    def _crossing_strap(self, crossing):
+        xs = self._crossing_gates(crossing)
+        return (min(xs) - HALF_GATE, crossing.y - HALF_GATE, max(xs) + HALF_GATE,
+                crossing.y + HALF_GATE)
 
     def _check_straps(self):
         """poly.2 from each crossing strap to the poly of other nets."""
         shapes = self._poly()
-        for net, y in self.crossings.items():
-            strap = next(rect for other, rect in shapes
-                         if other == net and rect[1] == y - HALF_GATE and rect[3] == y + HALF_GATE)
+        for crossing in self.crossings:
+            strap = self._crossing_strap(crossing)
             for other, rect in shapes:
-                if other != net and _gap(strap, rect) < tech.RULES["poly.2"]:
-                    raise LayoutError(f"{self.cell}: poly crossing of {net} at y = {y} nm comes "
-                                      f"within poly.2 of {other}")
+                if other != crossing.net and _gap(strap, rect) < tech.RULES["poly.2"]:
+                    raise LayoutError(f"{self.cell}: poly crossing of {crossing.net} at "
+                                      f"y = {crossing.y} nm comes within poly.2 of {other}")
 
-    def _next_wide(self, net, wide):
+    def _next_wide(self, request, wide):
+        if request.gate is not None:
+            return None if request.gate in wide else request.gate
         for row in (self.n, self.p):
             for index, gate in enumerate(row.gates):
-                if gate[1] == net and index not in wide:
+                if gate[1] == request.net and index not in wide:
                     return index
         return None
 
@@ -252,7 +362,7 @@ class Stack:
             done = set()
             for transistor in row.transistors:
                 for x, net in zip(transistor.columns, (transistor.source, transistor.drain)):
-                    if x in done:
+                    if x in done or net in self.bare:
                         continue
                     done.add(x)
                     found += [(net, rect) for rect in transistor.strip_rects(x, net)]
@@ -288,7 +398,7 @@ class Stack:
         found = []
         for x, nets in sorted(self._by_x("columns").items()):
             for net in sorted(set(nets.values())):
-                if net in SUPPLIES or net in self.met1:
+                if net in SUPPLIES or net in self.met1 or net in self.bare:
                     continue
                 if nets.get("n") == net and nets.get("p") == net:
                     rects = self.branch_path(net, x).rects()
@@ -317,7 +427,11 @@ class Stack:
 
     def _poly(self):
         shapes = []
-        heights = {(request.net, request.row): request.y for request in self.requests}
+        heights = self._contact_heights()
+        crossing_at = {}
+        for crossing in self.crossings:
+            n_x, p_x = self._crossing_gates(crossing)
+            crossing_at[("n", n_x)] = crossing_at[("p", p_x)] = crossing.y
         for x, nets in sorted(self._by_x("gates").items()):
             n_gate = self._gate_transistor(self.n, x)
             p_gate = self._gate_transistor(self.p, x)
@@ -329,13 +443,12 @@ class Stack:
                 if transistor is None:
                     continue
                 low, high = transistor.gate_bottom, transistor.gate_top
-                y = heights.get((transistor.gate, transistor.kind),
-                                heights.get((transistor.gate, None)))
+                y = heights.get((transistor.kind, x))
                 if y is not None and transistor.kind == "n":
                     high = max(high, y + PAD_POLY[1])
                 elif y is not None:
                     low = min(low, y - PAD_POLY[1])
-                crossing = self.crossings.get(transistor.gate)
+                crossing = crossing_at.get((transistor.kind, x))
                 if crossing is not None and transistor.kind == "n":
                     high = max(high, crossing + HALF_GATE)
                 elif crossing is not None:
@@ -343,13 +456,19 @@ class Stack:
                 shapes.append((transistor.gate, (x - HALF_GATE, low, x + HALF_GATE, high)))
 
         # a net's n gate and p gate joined across the channel
-        for net, y in self.crossings.items():
-            xs = [t.x for row in (self.n, self.p) for t in row.transistors if t.gate == net]
-            shapes.append((net, (min(xs) - HALF_GATE, y - HALF_GATE, max(xs) + HALF_GATE,
-                                 y + HALF_GATE)))
+        for crossing in self.crossings:
+            shapes.append((crossing.net, self._crossing_strap(crossing)))
         for site in self.sites.values():
             shapes += [(site.net, rect) for rect in self._pad_poly(site.x, site.y, site.strap)]
         return shapes
+
+    def _contact_heights(self):
+        """Height of the contact that each gate reaches, by (row kind, x)."""
+        found = {}
+        for request in self.requests:
+            for kind, x in self._scope(request):
+                found.setdefault((kind, x), request.y)
+        return found
 
     def _gate_transistor(self, row, x):
         for transistor in row.transistors:
@@ -375,15 +494,45 @@ class Stack:
                           y + PAD_POLY[1]))
         return rects
 
-    def _gates(self, net, row=None):
-        return sorted(x for x, nets in self._by_x("gates").items()
-                      if (nets.get(row) == net if row else net in nets.values()))
+    def _scope(self, request):
+        """Gates that a contact joins, as (row kind, x)."""
+        net, row = request.net, request.row
+        if request.gate is not None:
+            line = self.p if row == "p" else self.n
+            index = request.gate
+            if not 0 <= index < len(line.gates) or line.gates[index][1] != net:
+                raise LayoutError(f"{self.cell}: contact of {net} names {line.kind} gate "
+                                  f"{index}, which is not a gate of {net}")
+            x = line.gates[index][0]
+            if row is not None:
+                return [(row, x)]
+            return [(kind, x) for kind, other in self._by_x("gates")[x].items() if other == net]
+        owned = self._owned(net)
+        found = []
+        for x, nets in sorted(self._by_x("gates").items()):
+            for kind, other in sorted(nets.items()):
+                if other == net and (row is None or kind == row) and (kind, x) not in owned:
+                    found.append((kind, x))
+        gates = self._by_x("gates")
+        if not found and any(gates[x].get(kind) == net for kind, x in owned):
+            raise LayoutError(f"{self.cell}: contact of {net} asked for pass gates, which "
+                              f"the transmission-gate part contacts")
+        return found
 
-    def _strap(self, net, x, row=None):
+    def _owned(self, net):
+        """Gates of a net that pass gates or contacts on one gate already take."""
+        found = {(kind, gate.x) for gate in self.passes for kind in ("n", "p")}
+        for request in self.requests:
+            if request.net == net and request.gate is not None:
+                found |= set(self._scope(request))
+        return found
+
+    def _gates(self, request):
+        return sorted({x for _, x in self._scope(request)})
+
+    def _strap(self, request, x):
         """Poly from a contact at x across the gates that it joins."""
-        gates = self._gates(net, row)
-        if net in self.crossings and x in gates:
-            return ()
+        gates = self._gates(request)
         low, high = min(gates + [x]), max(gates + [x])
         return (low, high) if high > low or x not in gates else ()
 
@@ -396,11 +545,12 @@ class Stack:
         low = tech.EDGE_CLEAR["npc"] + PAD_NPC
         return min(max(x, low), self.width - low)
 
-    def _fits(self, net, x, y, tie, li1, row=None):
-        """li1 shapes of other nets that a pad at (x, y) comes too near, or None
+    def _fits(self, request, x, li1, tie=None):
+        """li1 shapes of other nets that a pad at x comes too near, or None
         where the pad breaks a rule that no move of li1 can mend."""
+        net, y = request.net, request.y
         width = self.width
-        strap = self._strap(net, x, row)
+        strap = self._strap(request, x)
         poly = self._pad_poly(x, y, strap)
         if (min(r[0] for r in poly) < tech.EDGE_CLEAR["poly"]
                 or max(r[2] for r in poly) > width - tech.EDGE_CLEAR["poly"]):
@@ -427,9 +577,9 @@ class Stack:
         return None
 
     def _place(self, request):
-        net, y, tie, row = request.net, request.y, request.tie, request.row
+        net, y, tie = request.net, request.y, request.tie
         check_contact_height(self.cell, net, y)
-        gates = self._gates(net, row)
+        gates = self._gates(request)
         if not gates:
             raise LayoutError(f"{self.cell}: no gate of {net} for its contact")
         columns = self._by_x("columns")
@@ -440,24 +590,24 @@ class Stack:
                     index in self.wide for row in (self.n, self.p)
                     for index, gate in enumerate(row.gates) if gate[0] == x):
                 remedy = "wide-pitch"
-            return Site(net, remedy, x, y, tie, self._strap(net, x, row))
+            return Site(net, remedy, x, y, tie, self._strap(request, x))
 
         # a gate line with clear neighbours
         lines = [] if tie else gates
         for x in lines:
-            if x == self._inside(x) and self._fits(net, x, y, tie, li1, row) == []:
+            if x == self._inside(x) and self._fits(request, x, li1, tie) == []:
                 return site("gate-line", x)
 
         # the channel x of a column whose li1 stays in its rows
         for x, nets in sorted(columns.items()):
-            if any(other not in SUPPLIES for other in nets.values()):
+            if any(other not in SUPPLIES and other not in self.bare for other in nets.values()):
                 continue
             if tie and nets.get(tie) != net:
                 continue
             if min(abs(x - gate) for gate in gates) > tech.WIDE_PITCH // 2:
                 continue
             x = self._inside(x)
-            if self._fits(net, x, y, tie, li1, row) == []:
+            if self._fits(request, x, li1, tie) == []:
                 return site("supply-column", x)
 
         # branches jogged around the pad, then branches moved to met1
@@ -465,23 +615,31 @@ class Stack:
             for x in lines:
                 if x != self._inside(x):
                     continue
-                conflicts = self._fits(net, x, y, tie, li1, row)
+                conflicts = self._fits(request, x, li1, tie)
                 if not conflicts or any(shape[2] is None for shape in conflicts):
                     continue
                 moved = sorted({(shape[0], shape[2]) for shape in conflicts})
                 if remedy == "jog" and self._try_jogs(net, x, y, moved):
                     return site("jog", x)
-                if remedy == "met1-join" and self._try_met1(net, x, y, moved, columns, row):
+                if remedy == "met1-join" and self._try_met1(request, x, moved, columns):
                     return site("met1-join", x)
         return None
 
     def _try_jogs(self, net, x, y, moved):
+        """Steps each moved branch aside around a pad; a branch already stepped
+        to the same side around another pad on this gate line takes one step
+        over both."""
         jogs = dict(self.jogs)
         for branch_net, branch_x in moved:
             side = -1 if branch_x < x else 1
             jog_x = x + side * (PAD_LI[0] + JOG_CLEAR)
-            jogs[(branch_net, branch_x)] = (jog_x, y - PAD_LI[1] - JOG_CLEAR,
-                                            y + PAD_LI[1] + JOG_CLEAR)
+            low, high = y - PAD_LI[1] - JOG_CLEAR, y + PAD_LI[1] + JOG_CLEAR
+            earlier = jogs.get((branch_net, branch_x))
+            if earlier is not None:
+                if earlier[0] != jog_x:
+                    return False
+                low, high = min(low, earlier[1]), max(high, earlier[2])
+            jogs[(branch_net, branch_x)] = (jog_x, low, high)
         saved, self.jogs = self.jogs, jogs
         li1 = self._li1() + [(net, rect, None) for rect in self._pad_li1(x, y, None)]
         for branch_net, branch_x in moved:
@@ -498,7 +656,7 @@ class Stack:
                 return False
         return True
 
-    def _try_met1(self, net, x, y, moved, columns, row=None):
+    def _try_met1(self, request, x, moved, columns):
         # a pin keeps its li1 in the channel, where its access points lie
         for branch_net, branch_x in moved:
             nets = columns[branch_x]
@@ -508,7 +666,7 @@ class Stack:
                 return False
         saved = set(self.met1)
         self.met1 |= {branch_net for branch_net, _ in moved}
-        if self._fits(net, x, y, None, self._li1(), row) == []:
+        if self._fits(request, x, self._li1()) == []:
             return True
         self.met1 = saved
         return False

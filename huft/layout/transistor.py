@@ -1,16 +1,41 @@
 # ----------------------------------------------------------------------------
 # transistor.py  One MOSFET finger in the n or p row
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from huft import tech
 from huft.layout.shapes import LayoutError
 from huft.layout.wire import Path
 
 RAIL_NET = {"n": "VGND", "p": "VPWR"}
+SUPPLIES = ("VGND", "VPWR")
 
 # gate contact pads, half sizes across and along the gate line
 PAD_LI = (tech.HALF_LICON, tech.HALF_LICON + tech.RULES["li.5"])
 PAD_POLY = (tech.HALF_LICON + tech.RULES["licon.8"], tech.HALF_LICON + tech.RULES["licon.8a"])
 PAD_NPC = tech.HALF_LICON + tech.RULES["licon.15"]
+
+
+@dataclass(frozen=True)
+class Contact:
+    """A gate contact asked for a net.
+
+    tie names the row (n or p) whose diffusion in the contact's column the
+    pad joins on li1, as a decap's gate joins the opposite rail. row limits
+    the contact to the net's gates in that row, so that a net whose n and p
+    gates lie apart can take one contact on each. gate limits it to one gate,
+    by its index in the row (the n row unless row is p).
+    """
+    net: str
+    y: int
+    tie: str = None
+    row: str = None
+    gate: int = None
+
+    @property
+    def key(self):
+        key = self.net if self.row is None else f"{self.net}.{self.row}"
+        return key if self.gate is None else f"{key}{self.gate}"
 
 
 def contact_rows(bottom, top):
@@ -30,11 +55,12 @@ class Transistor:
     """A MOSFET finger centred on gate x, in the n or p row of the template.
 
     columns gives the x of the source and drain contact columns; by default
-    they sit at the shared-column distance on either side of the gate.
+    they sit at the shared-column distance on either side of the gate. trim
+    lists columns that leave out the cut next to the rail.
     """
 
     def __init__(self, cell, kind, width, x, nets, length=tech.GATE_LENGTH, flavour=None,
-                 contacts=(True, True), columns=None):
+                 contacts=(True, True), columns=None, trim=()):
         if flavour is None:
             flavour = "hvt" if kind == "p" else ""
         if kind not in ("n", "p"):
@@ -69,12 +95,19 @@ class Transistor:
                               f"{tech.GATE_TO_COLUMN} nm to the gate at {self.x}")
         self.source, self.gate, self.drain = nets
         self.contacts = contacts
+        self.trim = frozenset(int(c) for c in trim)
 
         # n fingers sit on the bottom of their row, p fingers on the top
         if kind == "n":
             self.bottom, self.top = row[0], row[0] + width
         else:
             self.bottom, self.top = row[1] - width, row[1]
+        if self.trim - set(self.columns):
+            raise LayoutError(f"{cell}: trimmed column {sorted(self.trim)} is not a column "
+                              f"of the gate at {self.x}")
+        if self.trim and len(self.contact_centres()) < 2:
+            raise LayoutError(f"{cell}: {kind}fet W = {width} nm holds one licon a column, "
+                              f"which can't be left out")
 
     # ------------------------------------------------------------------------
     # Anchors
@@ -154,13 +187,16 @@ class Transistor:
 
         Where the column is not the rail's own net, the contact next to the
         rail takes its li1 enclosure across the column (li.5), so that the
-        strip stays li.3 clear of the li1 rail.
+        strip stays li.3 clear of the li1 rail. A trimmed column has no cut
+        there, and its strip keeps the enclosure along the column.
         """
         rows = self.contact_centres()
         if self.kind == "p":
             rows = rows[::-1]
+        if column in self.trim:
+            rows = rows[1:]
         outer, inner = rows[0], rows[-1]
-        if net == RAIL_NET[self.kind]:
+        if net == RAIL_NET[self.kind] or column in self.trim:
             strip = Path("li1", [(column, outer), (column, inner)], net=net, cell=self.cell)
             for y in rows:
                 strip.via("licon", column, y)
