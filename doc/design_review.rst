@@ -370,8 +370,8 @@ ff were not checked.
 The platform, the antenna diode and the storage cells had their own design
 review before they were built, with one reviewer who got only the
 requirements and the changed plan. The table lists the findings that the
-platform and the diode raised, with what covers each today. The storage
-cells are not built yet.
+platform and the diode raised, with what covers each today. Of the storage
+cells, ``huft__cfglat_1`` is drawn and ``huft__dff_1`` is not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -156,6 +156,10 @@ table gives the distances that fix a cell's width.
    * - wide gate pitch
      - 0.68
      - li.3 on both sides of a gate contact's li1 pad
+   * - gate pitch at a column that two finger widths share
+     - 0.475
+     - poly.4 from the narrower gate's end cap to the wider diffusion, and
+       poly.7 beyond the wider gate
    * - poly, li1 and npc to the cell side
      - 0.105, 0.085 and 0.135 or more
      - half of poly.2, li.3 and npc.2
@@ -188,7 +192,8 @@ of the choices below that fits. The first four cost no width.
        channel around the contact
    * - met1 join
      - on the gate, with the neighbouring column's n and p contacts joined by
-       met1 instead of a li1 branch
+       met1 instead of a li1 branch, or with a net's one-row columns taken to
+       its trunk on met1
    * - wide pitch
      - on the gate, after the gate takes the 0.68 pitch and the stack is
        placed again
@@ -207,7 +212,16 @@ access points.
 A column that carries a signal in one row only runs li1 from that row to the
 trunk of its net. The stack takes that branch to reach the nearest channel
 track (1.19 from the n row, 2.55 from the p row) and keeps contacts clear of
-it. The router keeps the rest of the branch clear of them.
+it. The router keeps the rest of the branch clear of them. A contact that
+lies within li.3 of such a branch from each row of one net (the output of a
+NAND beside its inner gate) is passed by one of them whatever the net's
+track, so the stack moves every one-row column of that net to met1. Each
+then leaves its inner contact at an mcon and runs on met1 to the trunk. A
+pin's net keeps its li1, and its contact takes the wide pitch instead.
+
+The mcon of a met1 join or of a met1 branch keeps its met1 pad m1.2 from the
+rail, so on a 0.42 finger it sits at 0.525 (3.555 in the p row) on a li1
+stub from the contact.
 
 A cell may also set the placement itself. A gate may be given its own
 distances to its two columns (each 0.21 or more), and the first column may
@@ -268,6 +282,11 @@ its enclosure along the column. Where each holds one cut (W = 0.42), the
 gate between them is widened until the strips keep li.3, which is a pitch
 of 0.50. A series node that no other terminal uses (the node between the
 two nfets of a NAND) takes no contact and no li1.
+
+A column that two fingers of different width share takes only the cuts of
+the narrower finger. Beyond the narrower finger's edge the wider diffusion
+starts 0.15 from the narrower gate's centre, and the wider gate stands
+0.475 from the narrower one (Section 4).
 
 A gate contact is a licon with a poly pad of 0.27 x 0.33, npc 0.1 beyond the
 licon on every side and a li1 pad of 0.17 x 0.33.
@@ -406,10 +425,36 @@ write the same bytes, whatever Python's hash seed.
 X by two inverters. Its select pair crosses, because S_N drives the n gate of
 the A0 pass gate and the p gate of the A1 pass gate. The transmission-gate
 part therefore crosses S_N in poly, with one contact on its n gate, and
-gives S one contact on each of its gates (Section 4). Each pass-gate gate sits between two li1 branches (A0, xi, A1) and
-takes 0.34 to the column on its outer side and 0.46 to xi, so that both gates
-lie on vertical tracks (0.69 and 1.61) and the select pins run along their
-own gate lines.
+gives S one contact on each of its gates (Section 4). Each pass-gate gate
+sits between two li1 branches (A0, xi, A1) and takes 0.34 to the column on
+its outer side and 0.46 to xi, so that both gates lie on vertical tracks
+(0.69 and 1.61) and the select pins run along their own gate lines.
+
+``huft__cfglat_1`` is one stack of four diffusions, listed in the table
+below from left to right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Diffusion
+     - Devices
+   * - gn, GATE, supply, gn, g
+     - the two GATE inverters
+   * - D, g, m, gn, yn, s, supply, RESET_B, x, m, s
+     - the input pass gate, the clocked inverter (its gn column beside the
+       pass gate, its s column at the supply) and the reset NAND
+   * - Q, s, supply, s, t
+     - the Q and t inverters
+   * - supply, t, Q_N
+     - the Q_N inverter
+
+The pass gate and the clocked inverter's gn column are a crossed pair, so g
+runs from the pass gate's nfet to the clocked inverter's pfet on the strap
+at 1.70 and gn takes a contact on each of the two gates. gn's trunk crosses
+m on met1, so m keeps a li1 branch 0.34 from both gates, and D, a pin,
+stands 0.34 from the pass gate. The NAND's output lies on both sides of its
+m gate, so s reaches its trunk on met1. x, yn and yp take no contact.
 
 9. Abutment
 ===========
@@ -472,6 +517,12 @@ cell of equal width has 1.5 times its area.
      - ``sky130_fd_sc_hd__mux2_1``
      - 9
      - 1.33
+   * - ``huft__cfglat_1``
+     - 15
+     - 6.90
+     - ``sky130_fd_sc_hd__dlrbp_1``
+     - 17
+     - 1.32
    * - ``huft__tie_1``
      - 3
      - 1.38
@@ -517,6 +568,13 @@ branches and take the 0.68 pitch (first review, R1), which alone brings it
 to 3.24. Setting the gates on vertical tracks and the first column at 0.35
 adds 0.33 more but no site. signoff/pending holds the goal open with this
 figure.
+
+``huft__cfglat_1`` misses the aim of 14 sites. Its four diffusions at the
+0.42 pitch with three breaks would end at 6.28, where 14 sites end at 6.44.
+Four columns add the rest. m stands 0.34 from the pass gate and from the
+clocked inverter's gn gate (0.26 more), D stands 0.34 from the pass gate
+(0.13 more), and the two supply columns shared by a 0.42 and a 0.65 finger
+take the 0.475 pitch (0.055 each). The content ends at 6.78.
 
 The decap cells use the logic gate length of 0.15 and as many fingers as fit
 at the 0.42 pitch (three in ``huft__decap_4`` and seven in

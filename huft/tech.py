@@ -68,6 +68,7 @@ RULES = {
     "nsd.5a":     125,    # implant enclosure of diff
     "poly.1a":    150,
     "poly.2":     210,
+    "poly.4":     75,     # poly spacing to diff
     "poly.7":     250,    # diff extension beyond gate
     "poly.8":     130,    # poly end cap beyond diff
     "licon.1":    170,

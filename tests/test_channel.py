@@ -13,13 +13,13 @@ from huft.cells.catalogue import CELLS
 from huft.cells.frame import stacked_cell
 from huft.layout.channel import (JUNCTION_REACH, PAD_ACROSS, PAD_ALONG, STATIC, TRACKS,
                                  Channel, Net, Option, Terminal, stack_nets)
-from huft.layout.shapes import LayoutError
-from huft.layout.stack import Contact
+from huft.layout.shapes import CellLayout, LayoutError
+from huft.layout.stack import Contact, Stack
 from huft.layout.wire import Path as Wire
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTED = ["huft__inv_1", "huft__inv_2", "huft__buf_4", "huft__spbuf_2", "huft__tgmux2_1",
-          "huft__tie_1"]
+          "huft__cfglat_1", "huft__tie_1"]
 
 
 def probe(n, p, contacts=(), pins=()):
@@ -383,3 +383,56 @@ def test_two_builds_write_the_same_bytes(tmp_path):
         outputs.append({path.name: path.read_bytes() for path in sorted(out.iterdir())})
     assert outputs[0].keys() == outputs[1].keys() and len(outputs[0]) == 2 * len(ROUTED)
     assert outputs[0] == outputs[1]
+
+
+# ----------------------------------------------------------------------------
+# One-row branches and joins on met1
+# ----------------------------------------------------------------------------
+NAND_LEFT = (["Y", "A", "x", "B", "VGND", "Y", "Z"], ["VPWR", "A", "Y", "B", "VPWR", "Y", "Z"])
+NAND_RIGHT = (["Z", "Y", "VGND", "B", "x", "A", "Y"], ["Z", "Y", "VPWR", "B", "Y", "A", "VPWR"])
+
+
+@pytest.mark.parametrize("rows", [NAND_LEFT, NAND_RIGHT], ids=["n-left", "n-right"])
+def test_contact_between_one_row_branches_moves_their_net_to_met1(rows):
+    # A lies between Y's n-row column and its p-row column, in either order,
+    # so whatever Y's track one of its li1 branches would pass A's pad
+    from huft.cells.frame import routed_cell
+    contacts = [Contact("A", TRACKS[2]), Contact("B", TRACKS[0]), Contact("Y", TRACKS[2])]
+    layout, stack, _ = routed_cell("huft__probe", *rows, contacts, pins=("A", "B", "Z"))
+    assert stack.met1 == {"Y"} and stack.sites["A"].remedy == "met1-join"
+    one_row = [x for x, nets in stack._by_x("columns").items()
+               if "Y" in nets.values() and set(nets.values()) != {"Y"}]
+    assert len(one_row) == 2
+    for x in one_row:
+        in_channel = [r for r in layout.on("li1.drawing", "Y")
+                      if r.x0 < x < r.x1 and r.y1 > TRACKS[0] - 85 and r.y0 < TRACKS[-1] + 85]
+        assert in_channel == []
+        assert [r for r in layout.on("met1.drawing", "Y") if r.x0 < x < r.x1]
+        assert [r for r in layout.on("mcon.drawing", "Y") if r.x0 < x < r.x1]
+
+
+def test_pin_between_its_own_one_row_branches_keeps_li1():
+    stack = Stack("huft__probe", *NAND_LEFT, 650, 1000, pins=("A", "B", "Z", "Y"),
+                  contacts=[Contact("A", TRACKS[2]), Contact("B", TRACKS[0]),
+                            Contact("Y", TRACKS[2])])
+    assert stack.met1 == set()
+    assert stack.sites["A"].remedy == "wide-pitch"
+
+
+@pytest.mark.parametrize("width, bottom", [(420, 525), (650, 730)])
+def test_met1_join_keeps_m1_2_to_the_rails(width, bottom):
+    # the mcon on a 0.42 finger's contact (0.445) moves up a li1 stub until its
+    # met1 pad clears the rail by m1.2: 0.24 + 0.14 + 0.145 = 0.525
+    sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
+    stack = Stack("huft__probe", sequence, [net if net != "VGND" else "VPWR" for net in sequence],
+                  width, width, contacts=[Contact("A", TRACKS[2]), Contact("n1", TRACKS[1])])
+    assert stack.met1 == {"n1"}
+    layout = CellLayout("huft__probe", stack.width)
+    path = stack.met1_join(layout, "n1", stack.n.column(0))
+    assert path.points[0][1] == bottom
+    rail = tech.RAIL_WIDTH // 2
+    for rect in layout.on("met1.drawing", "n1"):
+        assert rect.y0 >= rail + tech.RULES["m1.2"]
+        assert rect.y1 <= tech.ROW_HEIGHT - rail - tech.RULES["m1.2"]
+    stubs = layout.on("li1.drawing", "n1")
+    assert len(stubs) == (2 if width == 420 else 0)

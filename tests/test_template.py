@@ -87,6 +87,23 @@ def test_branches_jog_around_a_contact_between_them():
     assert stack.width == 4 * tech.SITE_WIDTH
 
 
+@pytest.mark.parametrize("first, jogged", [(700, True), (705, False)])
+def test_jog_keeps_li1_clear_of_the_right_side(first, jogged):
+    # Y is the last column; its jog lands 0.34 right of A's contact, at
+    # 1670 + first - 700, and the 4-site cell keeps li1 85 nm from x = 1840
+    sequence = ["VGND", "B", "Z", "A", "Y"]
+    stack = Stack("huft__probe", *both_rows(sequence), 650, 1000, first=first,
+                  contacts=[Contact("A", CHANNEL_Y)])
+    y_column = stack.n.column(2)
+    assert stack.width == 4 * tech.SITE_WIDTH
+    assert (stack.sites["A"].remedy == "jog") == jogged
+    assert (("Y", y_column) in stack.jogs) == jogged
+    for jog_x, _, _ in stack.jogs.values():
+        assert jog_x + tech.RULES["li.1"] // 2 <= stack.width - tech.EDGE_CLEAR["li1"]
+    if jogged:
+        assert stack.jogs[("Y", y_column)][0] + 85 == stack.width - 85
+
+
 def test_branch_at_the_cell_side_moves_to_met1():
     sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
     stack = Stack("huft__probe", *both_rows(sequence), 650, 1000,
@@ -271,6 +288,7 @@ def test_contact_just_outside_the_band_is_an_error(y):
 # Series columns (router review, V1)
 # ----------------------------------------------------------------------------
 SERIES_N = ["VGND", "A", "Y", "B", "Z"]
+MIXED_PITCH = tech.GATE_LENGTH + tech.RULES["poly.4"] + tech.RULES["poly.7"]
 SERIES_P = ["VPWR", "A", "Y", "B", "Z"]
 
 
@@ -323,13 +341,60 @@ def test_review_case_trims_the_n_row_and_leaves_one_net_alone():
 @pytest.mark.parametrize("widths, trimmed", [([420, 650, 650], 2), ([650, 650, 420], 1)])
 def test_column_with_more_cuts_leaves_out_its_cut(widths, trimmed):
     # Y sits between gates A and B, Z between B and C; a column keeps all its
-    # cuts where any finger beside it holds one cut only
+    # cuts where any finger beside it holds one cut only, and the wider gate
+    # beside a column of two widths stands off to 0.475 from the narrower one
     n = ["VGND", "A", "Y", "B", "Z", "C", "VGND"]
     p = ["VPWR", "A", "Y", "B", "Z", "C", "VPWR"]
     stack = Stack("huft__probe", n, p, widths, 1000)
     assert stack.trim["n"] == frozenset({trimmed})
-    assert stack.n.column(2) - stack.n.column(1) == tech.GATE_PITCH
+    assert stack.n.column(2) - stack.n.column(1) == MIXED_PITCH
     assert strip_gap(stack, "n", 1, 2) >= tech.RULES["li.3"]
+
+
+# ----------------------------------------------------------------------------
+# Columns of two finger widths
+# ----------------------------------------------------------------------------
+def end_cap_to_diff(narrow, wide):
+    """Distance from the narrower gate's end cap to the wider diffusion above it."""
+    half = tech.GATE_LENGTH // 2
+    cap = (narrow.x - half, narrow.top, narrow.x + half, narrow.gate_top)
+    found = []
+    for rect in wide.diff_rects():
+        if rect[3] <= narrow.top:
+            continue
+        box = (rect[0], max(rect[1], narrow.top), rect[2], rect[3])
+        dx = max(box[0] - cap[2], cap[0] - box[2], 0)
+        dy = max(box[1] - cap[3], cap[1] - box[3], 0)
+        found.append((dx * dx + dy * dy) ** 0.5)
+    return min(found)
+
+
+@pytest.mark.parametrize("widths, sides, pitch", [
+    ([420, 650], {1: (260, 210)}, MIXED_PITCH),      # 0.47 widened
+    ([420, 650], {1: (265, 210)}, MIXED_PITCH),      # 0.475 kept
+    ([650, 420], {0: (210, 260)}, MIXED_PITCH),      # the wider finger first
+    ([420, 420], {}, tech.GATE_PITCH),               # one width: no step
+])
+def test_column_of_two_widths_steps_the_wider_diffusion(widths, sides, pitch):
+    stack = Stack("huft__probe", ["VGND", "A", "Y", "B", "VGND"],
+                  ["VPWR", "A", "Y", "B", "VPWR"], widths, 420, wide=sides)
+    first, second = stack.n.gate_positions
+    assert second - first == pitch
+    layout = CellLayout("huft__probe", stack.width)
+    stack.n.draw(layout)
+    narrow, wide = sorted(stack.n.transistors, key=lambda t: t.width)
+    if widths[0] == widths[1]:
+        assert len(layout.on("diff.drawing")) == 2
+        return
+    # poly.4 from the narrower gate's end cap, poly.7 beyond the wider gate
+    assert end_cap_to_diff(narrow, wide) >= tech.RULES["poly.4"]
+    step = [r for r in wide.diff_rects() if r[3] == wide.top][0]
+    reach = step[0] if wide.x > narrow.x else step[2]
+    assert abs(wide.x - reach) - tech.GATE_LENGTH // 2 >= tech.RULES["poly.7"]
+    # the shared column keeps the narrower finger's one cut
+    y_column = stack.n.column(1)
+    cuts = [r for r in layout.on("licon1.drawing") if r.x0 < y_column < r.x1]
+    assert {(r.y0 + r.y1) // 2 for r in cuts} == set(narrow.contact_centres())
 
 
 def test_series_node_of_a_nand_takes_no_contact():
@@ -364,7 +429,7 @@ def test_spacing_for_a_gate_the_rows_lack_is_an_error():
 def test_trimming_a_one_cut_column_is_an_error():
     with pytest.raises(LayoutError, match=r"huft__probe: nfet W = 420 nm holds one licon"):
         Transistor("huft__probe", "n", 420, 470, ("Y", "A", "Z"), trim=(260,))
-    with pytest.raises(LayoutError, match=r"huft__probe: trimmed column \[300\]"):
+    with pytest.raises(LayoutError, match=r"huft__probe: trimmed or stepped column \[300\]"):
         Transistor("huft__probe", "n", 650, 470, ("Y", "A", "Z"), trim=(300,))
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from huft.cells import inverters, multiplexers, physical
+from huft.cells import inverters, multiplexers, physical, storage
 
 
 @dataclass(frozen=True)
@@ -19,6 +19,7 @@ class Cell:
     build:     object = field(repr=False, compare=False)
     supplies:  tuple = ("VGND", "VNB", "VPB", "VPWR")
     legal:     str = ""                # Liberty expression of the allowed input states
+    latch: tuple = ()
 
     @property
     def ports(self):
@@ -36,6 +37,7 @@ CELLS = [
          "CORE", inverters.spbuf_2),
     Cell("huft__tgmux2_1", (("X", "(A0&S_N) | (A1&S)"),), ("A0", "A1", "S", "S_N"),
          ("X",), 1, "logic", 1, "CORE", multiplexers.tgmux2_1, legal="S ^ S_N"),
+    Cell("huft__cfglat_1", (("Q", "IQ"), ("Q_N", "IQ_N")), ("D", "GATE", "RESET_B"), ("Q", "Q_N"), 1, "sequential", 1, "CORE", storage.cfglat_1, latch=(("enable", "GATE"), ("data_in", "D"), ("clear", "!RESET_B"))),
     Cell("huft__tie_1",    (("HI", "1"), ("LO", "0")), (), ("HI", "LO"), 1, "logic", 1, "CORE",
          physical.tie_1),
     Cell("huft__tap_1",    (), (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,

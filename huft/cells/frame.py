@@ -65,7 +65,7 @@ def frame(layout):
 # ----------------------------------------------------------------------------
 def to_rail(layout, transistor, x, net):
     """li1 from a contact column of a transistor to its row's rail."""
-    rows = transistor.contact_centres()
+    rows = transistor.contact_centres(x)
     end = rows[0] if transistor.kind == "n" else rows[-1]
     Path("li1", [(x, RAIL_Y[net]), (x, end)], net=net, cell=layout.name).draw(layout)
 

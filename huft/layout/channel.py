@@ -333,9 +333,31 @@ class Channel:
         return shapes
 
     def _least_branches(self):
-        """li1 that each one-row column holds whatever its trunk's track."""
-        return [(net.name, self.stack.least_branch(terminal.kind, terminal.x), STATIC)
-                for net in self.nets for terminal in self._sides(Part(net.name, net.terminals))]
+        """Metal that each one-row column holds whatever its trunk's track."""
+        found = {"li1": [], "met1": [], "mcon": []}
+        for net in self.nets:
+            for terminal in self._sides(Part(net.name, net.terminals)):
+                if net.name not in self.stack.met1:
+                    found["li1"].append((net.name, self.stack.least_branch(terminal.kind,
+                                                                           terminal.x), STATIC))
+                    continue
+                y = TRACKS[0] if terminal.kind == "n" else TRACKS[-1]
+                branch, _ = self._one_row(net.name, terminal, y)
+                found["met1"] += [(net.name, rect, STATIC) for rect in branch.rects()]
+                found["mcon"] += [(net.name, cut, STATIC) for cut in _mcon_cuts(branch)]
+        return found
+
+    def _one_row(self, net, terminal, y):
+        """Branch from a one-row column's contacts to height y, and its layer.
+
+        A net that the stack moved to met1 leaves the column at an mcon.
+        """
+        if net in self.stack.met1:
+            start = self.stack.met1_end(terminal.kind, terminal.x)
+            branch = Path("met1", [(terminal.x, start), (terminal.x, y)], net=net, cell=self.cell)
+            return branch.via("mcon", terminal.x, start), "met1"
+        start = self.stack.inner_contact(terminal.kind, terminal.x)
+        return Path("li1", [(terminal.x, start), (terminal.x, y)], net=net, cell=self.cell), "li1"
 
     def _blockers(self, net, option):
         """Owners of what keeps an option out; empty where it fits."""
@@ -533,11 +555,13 @@ class Channel:
                                   "met1" if joined else "li1"))
             elif terminal.kind in ("n", "p"):
                 start = self.stack.inner_contact(terminal.kind, terminal.x)
+                if net in self.stack.met1:
+                    start = self.stack.met1_end(terminal.kind, terminal.x)
                 if (terminal.kind == "n" and y <= start) or (terminal.kind == "p" and y >= start):
                     return None
-                paths.append(Path("li1", [(terminal.x, start), (terminal.x, y)], net=net,
-                                  cell=self.cell))
-                junctions.append((terminal.x, "li1"))
+                branch, met = self._one_row(net, terminal, y)
+                paths.append(branch)
+                junctions.append((terminal.x, met))
             elif terminal.kind == "gate":
                 if terminal.y == y:
                     junctions.append((terminal.x, "li1"))
@@ -613,7 +637,8 @@ class Channel:
                               f"the {len(TRACKS)} tracks of the row")
         self._draw_through()
         base = self._occupancy()
-        base["li1"] += self._least_branches()
+        for layer, shapes in self._least_branches().items():
+            base[layer] += shapes
         for parts, edges in self._plans():
             self.shapes = {layer: list(items) for layer, items in base.items()}
             self.junctions, self.access, self.reserved = [], [], []
@@ -725,6 +750,9 @@ class Channel:
                     self.stack.met1_join(self.layout, net.name, x)
                 else:
                     self.stack.branch_path(net.name, x).draw(self.layout)
+            if net.name in self.stack.met1:
+                for terminal in self._sides(Part(net.name, net.terminals)):
+                    self.stack.met1_stub(self.layout, net.name, terminal.kind, terminal.x)
 
     def _draw(self):
         for key in sorted(self.chosen):

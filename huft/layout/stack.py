@@ -15,6 +15,7 @@ BREAK = "|"
 HALF_GATE = tech.GATE_LENGTH // 2
 HALF_LI = tech.RULES["li.1"] // 2
 JOG_CLEAR = tech.RULES["li.3"] + HALF_LI
+MCON_ALONG = tech.RULES["ct.1"] // 2 + tech.RULES["m1.5"]
 
 REMEDIES = ("gate-line", "supply-column", "jog", "met1-join", "wide-pitch")
 
@@ -98,11 +99,36 @@ class Row:
                 x += left + right
                 gate_index += 1
         trimmed = {self.columns[index][0] for index in self.trim}
+        steps = self._steps()
         self.transistors = [
             Transistor(cell, kind, width, gx, (left, net, right), flavour=flavour, columns=columns,
                        contacts=(left not in self.bare, right not in self.bare),
-                       trim=trimmed & set(columns))
-            for gx, net, width, columns, left, right in self.gates]
+                       trim=trimmed & set(columns), steps=steps.get(index))
+            for index, (gx, net, width, columns, left, right) in enumerate(self.gates)]
+
+    def shared_columns(self):
+        """Gate index pairs (left, right) that share a contact column."""
+        return [(index, index + 1) for index, (a, b) in enumerate(zip(self.gates, self.gates[1:]))
+                if a[3][1] == b[3][0]]
+
+    def _steps(self):
+        """Diffusion steps of the wider finger at each column two widths share.
+
+        Beyond the narrower finger's edge the wider diffusion keeps poly.4 to
+        the narrower gate, so it starts 0.15 um from that gate's centre.
+        """
+        steps = {}
+        reach = HALF_GATE + tech.RULES["poly.4"]
+        for left, right in self.shared_columns():
+            narrow, wide = sorted((left, right), key=lambda index: self.gates[index][2])
+            width = self.gates[narrow][2]
+            if width == self.gates[wide][2]:
+                continue
+            edge = tech.N_ROW[0] + width if self.kind == "n" else tech.P_ROW[1] - width
+            side = 1 if wide > narrow else -1
+            column = self.gates[left][3][1]
+            steps.setdefault(wide, {})[column] = (edge, self.gates[narrow][0] + side * reach)
+        return steps
 
     def _walk(self, tokens):
         expect_diff = True
@@ -175,15 +201,14 @@ class Stack:
         self.bare = self._series_nodes()
         while True:
             place(trim)
-            step = self._series_step()
+            step = self._series_step() or self._width_step()
             if step is not None:
                 kind, what, index, add = step
                 if what == "trim":
                     trim[kind].add(index)
                 else:
                     left, right = spacing.get(index, (tech.GATE_TO_COLUMN,) * 2)
-                    half = add // 2 // tech.GRID * tech.GRID
-                    spacing[index] = (left + half, right + add - half)
+                    spacing[index] = (left + add[0], right + add[1])
                 continue
             self.passes = self.part.find(self.n, self.p)
             made, self.crossings = self.part.plan(self.passes)
@@ -246,8 +271,8 @@ class Stack:
         by leaving out the cut next to the rail in the column that holds more
         cuts (the right one where they hold as many), or, where each holds one
         cut, by widening the gate between them until the strips keep li.3.
-        Returns (row kind, "trim", column index, 0) or (row kind, "widen",
-        gate index, nm to add).
+        Returns (row kind, "trim", column index, None) or (row kind, "widen",
+        gate index, nm to add on its left and right).
         """
         for row in (self.n, self.p):
             for index, ((left_x, left), (right_x, right)) in enumerate(
@@ -259,18 +284,37 @@ class Stack:
                 if short <= 0:
                     continue
                 cuts = [1 if index + side in row.trim else
-                        min(len(transistor.contact_centres()) for transistor in row.transistors
+                        min(len(transistor.contact_centres(x)) for transistor in row.transistors
                             if x in transistor.columns)
                         for side, x in enumerate((left_x, right_x))]
                 if max(cuts) >= 2:
                     side = 1 if cuts[1] >= cuts[0] else 0
-                    return (row.kind, "trim", index + side, 0)
+                    return (row.kind, "trim", index + side, None)
                 gate = next((number for number, gate in enumerate(row.gates)
                              if gate[3] == (left_x, right_x)), None)
                 if gate is None:
                     raise LayoutError(f"{self.cell}: {row.kind} row columns of {left} and "
                                       f"{right} at {left_x} and {right_x} nm break li.3")
-                return (row.kind, "widen", gate, short)
+                half = short // 2 // tech.GRID * tech.GRID
+                return (row.kind, "widen", gate, (half, short - half))
+        return None
+
+    def _width_step(self):
+        """The widening that a column shared by two finger widths needs, or None.
+
+        The wider diffusion steps back 0.15 um from the narrower gate and must
+        still reach poly.7 beyond its own gate, which puts the two gates
+        0.475 um apart. The wider gate moves away from the column.
+        """
+        need = 2 * HALF_GATE + tech.RULES["poly.4"] + tech.RULES["poly.7"]
+        for row in (self.n, self.p):
+            for left, right in row.shared_columns():
+                if row.gates[left][2] == row.gates[right][2]:
+                    continue
+                short = need - (row.gates[right][0] - row.gates[left][0])
+                if short > 0:
+                    wide = left if row.gates[left][2] > row.gates[right][2] else right
+                    return (row.kind, "widen", wide, (short, 0) if wide == right else (0, short))
         return None
 
     def _strip_shortfall(self, row, left_x, left, right_x, right):
@@ -379,7 +423,7 @@ class Stack:
     def inner_contact(self, kind, x):
         """Centre of the contact nearest the channel in a column."""
         row = self.n if kind == "n" else self.p
-        centres = self._transistor_at(row, x).contact_centres()
+        centres = self._transistor_at(row, x).contact_centres(x)
         return centres[-1] if kind == "n" else centres[0]
 
     def branch_path(self, net, x):
@@ -418,6 +462,44 @@ class Stack:
             return (x - HALF_LI, self.strip_end("n", x), x + HALF_LI, top)
         bottom = tech.CHANNEL_TRACKS[-1] - HALF_LI
         return (x - HALF_LI, bottom, x + HALF_LI, self.strip_end("p", x))
+
+    def one_row_columns(self):
+        """x of the columns that carry each signal net in one row only, by row kind."""
+        found = {}
+        for x, nets in sorted(self._by_x("columns").items()):
+            for kind, net in sorted(nets.items()):
+                if net in SUPPLIES or net in self.bare:
+                    continue
+                other = "p" if kind == "n" else "n"
+                if nets.get(other) != net:
+                    found.setdefault(net, {"n": [], "p": []})[kind].append(x)
+        return found
+
+    def full_branch(self, kind, x):
+        """li1 of a one-row column as far as the far channel track."""
+        if kind == "n":
+            return (x - HALF_LI, self.strip_end("n", x), x + HALF_LI,
+                    tech.CHANNEL_TRACKS[-1] + HALF_LI)
+        return (x - HALF_LI, tech.CHANNEL_TRACKS[0] - HALF_LI, x + HALF_LI,
+                self.strip_end("p", x))
+
+    def _flanking(self, net, rects):
+        """One-row branches of another net that a pad lies between.
+
+        The net's n-row branch rises to its trunk and its p-row branch falls to
+        it, so where a pad lies within li.3 of a branch from each row, one of
+        them passes the pad whatever the trunk's track.
+        """
+        found = []
+        for other, columns in self.one_row_columns().items():
+            if other == net or other in self.met1:
+                continue
+            near = {kind: [(other, self.full_branch(kind, x), x) for x in xs
+                           if self._li1_conflicts(net, rects, [(other, self.full_branch(kind, x))])]
+                    for kind, xs in columns.items()}
+            if near["n"] and near["p"]:
+                found += near["n"] + near["p"]
+        return found
 
     def _li1(self):
         shapes = [(net, rect, None) for net, rect in self._strips()] + self._branches()
@@ -560,7 +642,8 @@ class Stack:
         for other, rect in self._poly():
             if other != net and any(_gap(mine, rect) < tech.RULES["poly.2"] for mine in poly):
                 return None
-        return self._li1_conflicts(net, self._pad_li1(x, y, tie), li1)
+        pad = self._pad_li1(x, y, tie)
+        return self._li1_conflicts(net, pad, li1) + self._flanking(net, pad)
 
     # ------------------------------------------------------------------------
     # Placement
@@ -630,7 +713,10 @@ class Stack:
         to the same side around another pad on this gate line takes one step
         over both."""
         jogs = dict(self.jogs)
+        columns = self._by_x("columns")
         for branch_net, branch_x in moved:
+            if columns[branch_x].get("n") != branch_net or columns[branch_x].get("p") != branch_net:
+                return False
             side = -1 if branch_x < x else 1
             jog_x = x + side * (PAD_LI[0] + JOG_CLEAR)
             low, high = y - PAD_LI[1] - JOG_CLEAR, y + PAD_LI[1] + JOG_CLEAR
@@ -657,10 +743,16 @@ class Stack:
         return True
 
     def _try_met1(self, request, x, moved, columns):
+        """Moves the branches of the moved nets to met1: through columns are
+        joined on met1, and a net with one-row columns in both rows takes all
+        of them up to its trunk on met1."""
+        split = {net for net, found in self.one_row_columns().items()
+                 if found["n"] and found["p"]}
         # a pin keeps its li1 in the channel, where its access points lie
         for branch_net, branch_x in moved:
             nets = columns[branch_x]
-            if nets.get("n") != branch_net or nets.get("p") != branch_net:
+            through = nets.get("n") == branch_net and nets.get("p") == branch_net
+            if not through and branch_net not in split:
                 return False
             if branch_net in self.pins:
                 return False
@@ -726,9 +818,29 @@ class Stack:
             if box not in own:
                 layout.add("npc.drawing", *box)
 
+    def met1_end(self, kind, x):
+        """Height of the mcon that takes a column's contacts up to met1.
+
+        On a 0.42 finger the inner contact lies so near the rail that the
+        mcon's met1 would break m1.2 to it, so the mcon moves toward the
+        channel on a li1 stub.
+        """
+        reach = tech.RAIL_WIDTH // 2 + tech.RULES["m1.2"] + MCON_ALONG
+        if kind == "n":
+            return max(self.inner_contact("n", x), reach)
+        return min(self.inner_contact("p", x), tech.ROW_HEIGHT - reach)
+
+    def met1_stub(self, layout, net, kind, x):
+        """li1 from a column's inner contact to its mcon, where they differ."""
+        inner, end = self.inner_contact(kind, x), self.met1_end(kind, x)
+        if inner != end:
+            Path("li1", [(x, inner), (x, end)], net=net, cell=self.cell).draw(layout)
+        return end
+
     def met1_join(self, layout, net, x):
         """met1 from a column's innermost n contact to its innermost p contact."""
-        bottom, top = self.inner_contact("n", x), self.inner_contact("p", x)
+        bottom = self.met1_stub(layout, net, "n", x)
+        top = self.met1_stub(layout, net, "p", x)
         path = Path("met1", [(x, bottom), (x, top)], net=net, cell=self.cell)
         path.via("mcon", x, bottom).via("mcon", x, top).draw(layout)
         return path

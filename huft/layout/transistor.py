@@ -56,11 +56,14 @@ class Transistor:
 
     columns gives the x of the source and drain contact columns; by default
     they sit at the shared-column distance on either side of the gate. trim
-    lists columns that leave out the cut next to the rail.
+    lists columns that leave out the cut next to the rail. steps maps a
+    column that a narrower finger shares to that finger's far edge and the
+    x where this finger's diffusion steps back beyond it; such a column
+    takes only the cuts that fit the narrower finger.
     """
 
     def __init__(self, cell, kind, width, x, nets, length=tech.GATE_LENGTH, flavour=None,
-                 contacts=(True, True), columns=None, trim=()):
+                 contacts=(True, True), columns=None, trim=(), steps=None):
         if flavour is None:
             flavour = "hvt" if kind == "p" else ""
         if kind not in ("n", "p"):
@@ -96,16 +99,18 @@ class Transistor:
         self.source, self.gate, self.drain = nets
         self.contacts = contacts
         self.trim = frozenset(int(c) for c in trim)
+        self.steps = dict(steps or {})
 
         # n fingers sit on the bottom of their row, p fingers on the top
         if kind == "n":
             self.bottom, self.top = row[0], row[0] + width
         else:
             self.bottom, self.top = row[1] - width, row[1]
-        if self.trim - set(self.columns):
-            raise LayoutError(f"{cell}: trimmed column {sorted(self.trim)} is not a column "
-                              f"of the gate at {self.x}")
-        if self.trim and len(self.contact_centres()) < 2:
+        if (self.trim | set(self.steps)) - set(self.columns):
+            raise LayoutError(f"{cell}: trimmed or stepped column "
+                              f"{sorted(self.trim | set(self.steps))} is not a column of the "
+                              f"gate at {self.x}")
+        if any(len(self.contact_centres(column)) < 2 for column in self.trim):
             raise LayoutError(f"{cell}: {kind}fet W = {width} nm holds one licon a column, "
                               f"which can't be left out")
 
@@ -140,8 +145,27 @@ class Transistor:
         space = tech.RULES["difftap.3"]
         return (x0 - space, y0, x1 + space, y1)
 
-    def contact_centres(self):
+    def contact_centres(self, column=None):
+        """Cut centres of a column; a stepped column keeps to the narrower finger."""
+        if column in self.steps:
+            edge = self.steps[column][0]
+            return contact_rows(*sorted((edge, self.bottom if self.kind == "n" else self.top)))
         return contact_rows(self.bottom, self.top)
+
+    def diff_rects(self):
+        """Diffusion, stepped back beyond the edge of a narrower neighbour."""
+        x0, y0, x1, y1 = self.diff_box
+        low, high, rects = x0, x1, []
+        for column, (edge, step_x) in sorted(self.steps.items()):
+            left = column == self.columns[0]
+            near = (x0, step_x) if left else (step_x, x1)
+            span = (y0, edge) if self.kind == "n" else (edge, y1)
+            rects.append((near[0], span[0], near[1], span[1]))
+            if left:
+                low = step_x
+            else:
+                high = step_x
+        return [(low, y0, high, y1)] + rects
 
     # ------------------------------------------------------------------------
     # Drawing
@@ -149,7 +173,8 @@ class Transistor:
     def draw(self, layout):
         x0, y0, x1, y1 = self.diff_box
         half_gate = self.length // 2
-        layout.add("diff.drawing", x0, y0, x1, y1)
+        for rect in self.diff_rects():
+            layout.add("diff.drawing", *rect)
         layout.add("poly.drawing", self.x - half_gate, self.gate_bottom,
                    self.x + half_gate, self.gate_top, self.gate)
 
@@ -190,7 +215,7 @@ class Transistor:
         strip stays li.3 clear of the li1 rail. A trimmed column has no cut
         there, and its strip keeps the enclosure along the column.
         """
-        rows = self.contact_centres()
+        rows = self.contact_centres(column)
         if self.kind == "p":
             rows = rows[::-1]
         if column in self.trim:
