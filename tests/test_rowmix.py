@@ -110,20 +110,18 @@ def test_long_net_runs_from_a_port_onto_one_minimum_gate(block):
     assert rowmix.LONG_NET in block.inputs
     gates = [(i.name, pin) for i in block.instances for pin in i.cell.inputs
              if i.pins[pin] == rowmix.LONG_NET]
-    assert gates == [("far_inv", "A")]
+    assert gates == [("far_gate", rowmix.LONG_GATE[1])]
 
 
-@pytest.mark.xfail(strict=True, reason="huft__cfglat_1's GATE (0.126 um2) is now the smallest "
-                   "input gate, and rowmix can't place the latch before its Liberty exists")
 def test_long_gate_is_the_smallest_input_gate_of_the_library():
     areas = {}
     for cell in CELLS:
         data = build.pin_data(cell, cell.build())["pins"]
         areas.update({(cell.name, pin): data[pin]["gate_area"] for pin in cell.inputs
                       if data[pin]["gate_area"]})
-    # inv_1's A: (0.65 + 1.00) x 0.15 um
-    assert areas[(rowmix.LONG_GATE, "A")] == pytest.approx(0.2475)
-    assert min(areas.values()) == areas[(rowmix.LONG_GATE, "A")]
+    # cfglat_1's GATE: (0.42 + 0.42) x 0.15 um
+    assert areas[rowmix.LONG_GATE] == pytest.approx(0.126)
+    assert min(areas.values()) == areas[rowmix.LONG_GATE]
 
 
 def test_netlist_is_the_same_on_every_run(block):

@@ -13,8 +13,8 @@ from huft.cells.catalogue import CELLS
 
 SEED      = 13
 COPIES    = 2                          # per row cell, in the mixed network
-LONG_NET  = "far_in"                   # input port routed onto a minimum gate
-LONG_GATE = "huft__inv_1"
+LONG_NET  = "far_in"                   # input port routed onto the smallest gate
+LONG_GATE = ("huft__cfglat_1", "GATE")
 PAIR      = re.compile(r"^\s*(\w+)\s*\^\s*(\w+)\s*$")
 SPLITTER  = "huft__spbuf_2"
 
@@ -84,9 +84,10 @@ class Rowmix:
         self.ends = {"start": [], "end": []}
         self.diode = next((c for c in cells if c.lef_class == "CORE ANTENNACELL"), None)
         self.splitter = next((c for c in cells if c.name == SPLITTER), None)
-        long_gate = next((c for c in cells if c.name == LONG_GATE), None)
+        long_gate = next((c for c in cells if c.name == LONG_GATE[0]), None)
         if self.diode is None or long_gate is None:
-            raise BlockError(f"rowmix needs an antenna cell and {LONG_GATE} in the catalogue")
+            raise BlockError(f"rowmix needs an antenna cell and {LONG_GATE[0]} in the "
+                             f"catalogue")
 
         for copy in range(COPIES):
             for cell in cells:
@@ -97,10 +98,13 @@ class Rowmix:
                 self.ends[end].append((row, instance.name))
 
         self.wire()
-        long_inv = self.add("far_inv", long_gate)
-        long_inv.pins[long_gate.inputs[0]] = LONG_NET
+        far = self.add("far_gate", long_gate)
+        far.pins[LONG_GATE[1]] = LONG_NET
         self.inputs.append(LONG_NET)
-        self.drive_outputs(long_inv)
+        for pin in long_gate.inputs:
+            if pin != LONG_GATE[1]:
+                far.pins[pin] = self.driver(far)
+        self.drive_outputs(far)
         self.sink_unloaded()
 
     def add(self, name, cell):
@@ -205,7 +209,7 @@ class Rowmix:
             pairs = " ".join(f"{{{row} {name}}}" for row, name in self.ends[end])
             lines.append(f"set rowmix_{end} {{{pairs}}}")
         lines.append(f"set rowmix_long_net {LONG_NET}")
-        lines.append("set rowmix_long_gate far_inv")
+        lines.append("set rowmix_long_gate far_gate")
         return "\n".join(lines) + "\n"
 
 
