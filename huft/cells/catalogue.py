@@ -19,6 +19,7 @@ class Cell:
     build:     object = field(repr=False, compare=False)
     supplies:  tuple = ("VGND", "VNB", "VPB", "VPWR")
     legal:     str = ""                # Liberty expression of the allowed input states
+    latch:     tuple = ()              # (attribute, Liberty expression) of a latch group
 
     @property
     def ports(self):
