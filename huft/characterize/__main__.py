@@ -9,7 +9,7 @@ from pathlib import Path
 
 from huft.build import write_atomic
 from huft.cells.catalogue import CELLS
-from huft.characterize import bench, corners, liberty, runner, tables
+from huft.characterize import bench, corners, liberty, runner, sequential, tables
 from huft.views import access
 
 
@@ -19,25 +19,34 @@ def tasks_for(cells, corner_list, netlists, work):
         for cell in cells:
             if not cell.inputs:
                 continue
+            if cell.latch:
+                for run in sequential.plan(cell, corner, netlists[cell.name]):
+                    tasks.append((sequential.task(run), (run, work)))
+                continue
             for run in bench.plan(cell, corner, netlists[cell.name],
                                   netlists.get(bench.DRIVER)):
                 tasks.append((runner.timing_run, (run, work)))
-        entries = bench.leakage_entries(cells, netlists)
-        tasks.append((runner.leakage_run, (entries, corner, netlists, work)))
+        entries = bench.leakage_entries([c for c in cells if not c.latch], netlists)
+        if entries:
+            tasks.append((runner.leakage_run, (entries, corner, netlists, work)))
     return tasks
 
 
 def merge(outcomes):
     figures = {}
     for outcome in outcomes:
-        if outcome.group == "leakage":
+        if outcome.cell == "*":
             for cell, found in outcome.figures.items():
                 figures.setdefault((outcome.corner, cell), tables.Figures()).leakage.update(
                     found.leakage)
             continue
         merged = figures.setdefault((outcome.corner, outcome.cell), tables.Figures())
         merged.timing.update(outcome.figures.timing)
-        merged.charge.update(outcome.figures.charge)
+        for key, value in outcome.figures.charge.items():
+            merged.charge[key] = max(value, merged.charge.get(key, value))
+        merged.leakage.update(outcome.figures.leakage)
+        merged.energy.update(outcome.figures.energy)
+        merged.constraint.update(outcome.figures.constraint)
     return figures
 
 
@@ -85,8 +94,9 @@ def main(argv=None):
         mine = [o for o in outcomes if o.corner == corner.name]
         seconds = sum(o.seconds for o in mine)
         transients = sum(o.transients for o in mine)
-        print(f"characterize: {corner.name}: {len(mine)} runs, {transients} transients, "
-              f"{seconds:.0f} s of ngspice")
+        constraints = sum(o.constraint_transients for o in mine)
+        print(f"characterize: {corner.name}: {len(mine)} runs, {transients} transients "
+              f"({constraints} for constraints), {seconds:.0f} s of ngspice")
     print(f"characterize: {len(outcomes)} runs on {args.jobs} workers in "
           f"{time.monotonic() - started:.0f} s")
     return 0

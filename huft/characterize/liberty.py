@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # liberty.py  Liberty text from the measured figures
 # ----------------------------------------------------------------------------
-from huft.characterize import bench, tables
+from huft.characterize import bench, sequential, tables
 from huft.characterize.logic import CellLogic
 from huft.views import access
 
@@ -35,11 +35,21 @@ def area_um2(lef, cell):
 
 def table(values, loads):
     """index_1 (slew), index_2 (load) and values, indented for a timing group."""
+    return indexed(values, bench.SLEWS_NS, loads)
+
+
+def indexed(values, first, second=None):
+    """A table with its own indices; one index gives a single row of values."""
     pad = " " * 20
+    lines = [f'{pad}index_1 ("{", ".join(_number(s) for s in first)}");']
+    if second is None:
+        row = ", ".join(_number(v) for v in values)
+        return "\n".join(lines + [f'{pad}values ("{row}");'])
     rows = [", ".join(_number(v) for v in row) for row in values]
-    lines = [f'{pad}index_1 ("{", ".join(_number(s) for s in bench.SLEWS_NS)}");',
-             f'{pad}index_2 ("{", ".join(_number(c) for c in loads)}");',
-             f'{pad}values ("{rows[0]}", \\']
+    lines.append(f'{pad}index_2 ("{", ".join(_number(c) for c in second)}");')
+    if len(rows) == 1:
+        return "\n".join(lines + [f'{pad}values ("{rows[0]}");'])
+    lines.append(f'{pad}values ("{rows[0]}", \\')
     lines += [f'{pad}        "{row}", \\' for row in rows[1:-1]]
     lines.append(f'{pad}        "{rows[-1]}");')
     return "\n".join(lines)
@@ -62,6 +72,8 @@ def max_capacitance(transitions, loads, limit=MAX_SLEW_NS):
 
 
 def cell_view(cell, figures, area):
+    if cell.latch:
+        return latch_view(cell, figures, area)
     logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
     loads = bench.loads_pf(cell.drive)
     leakage = [(logic.when(dict(state)), _number(value))
@@ -74,14 +86,15 @@ def cell_view(cell, figures, area):
     for pin in cell.inputs:
         rise, fall = tables.pin_capacitance(figures, pin)
         inputs.append({"name": pin, "rise": _number(rise), "fall": _number(fall),
-                       "capacitance": _number(max(rise, fall))})
+                       "capacitance": _number(max(rise, fall)), "clock": False,
+                       "checks": [], "energy": None})
 
     arcs = logic.arcs()
     outputs = []
     for output, text in cell.functions:
         timing, power = [], []
         for arc in (a for a in arcs if a.output == output):
-            entry = {"pin": arc.pin, "sense": arc.sense}
+            entry = {"pin": arc.pin, "sense": arc.sense, "kind": "combinational"}
             for edge, rising in (("rise", True), ("fall", False)):
                 cases = [c for c in arc.cases if c.output_rising == rising]
                 if not cases:
@@ -110,10 +123,106 @@ def cell_view(cell, figures, area):
                  if SUPPLIES[s][1] in cell.supplies else None} for s in cell.supplies]
     return {"name": cell.name, "area": _number(area), "leakage": leakage,
             "cell_leakage": _number(mean), "supplies": supplies, "inputs": inputs,
-            "outputs": outputs, "antenna": "ANTENNACELL" in cell.lef_class.split()}
+            "outputs": outputs, "antenna": "ANTENNACELL" in cell.lef_class.split(),
+            "latch": None}
+
+
+# ----------------------------------------------------------------------------
+# Latches
+# ----------------------------------------------------------------------------
+def _output_view(cell, output, text, arcs, figures, loads):
+    timing, power = [], []
+    for arc in (a for a in arcs if a.output == output):
+        entry = {"pin": arc.pin, "sense": arc.sense, "kind": arc.kind}
+        for edge, rising in (("rise", True), ("fall", False)):
+            cases = [c for c in arc.cases if c.output_rising == rising]
+            if cases:
+                entry[f"cell_{edge}"] = tables.worst_table(figures, cases, 0, loads)
+                entry[f"{edge}_transition"] = tables.worst_table(figures, cases, 1, loads)
+        timing.append(entry)
+    for pin in dict.fromkeys(a.pin for a in arcs if a.output == output):
+        cases = [c for a in arcs if a.output == output and a.pin == pin for c in a.cases]
+        entry = {"pin": pin}
+        for edge, rising in (("rise", True), ("fall", False)):
+            chosen = [c for c in cases if c.output_rising == rising]
+            if chosen:
+                entry[edge] = tables.worst_table(figures, chosen, 2, loads)
+        power.append(entry)
+    transitions = [entry[f"{edge}_transition"] for entry in timing
+                   for edge in ("rise", "fall") if f"{edge}_transition" in entry]
+    try:
+        largest = max_capacitance(transitions, loads)
+    except tables.CharacterizeError as error:
+        raise tables.CharacterizeError(f"{cell.name} {output}: {error}") from None
+    return {"name": output, "function": text, "timing": timing, "power": power,
+            "loads": loads, "max_capacitance": _number(largest)}
+
+
+def clock_energy(figures, pin, cell):
+    """rise and fall energy over the slews, the greatest over states that move no output."""
+    found = {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        row = []
+        for i in range(len(bench.SLEWS_NS)):
+            values = [v for (p, r, _, s), v in figures.energy.items()
+                      if p == pin and r == rising and s == i]
+            if not values:
+                raise tables.CharacterizeError(f"{cell}: no {edge} energy of {pin} was "
+                                               f"measured at slew {bench.SLEWS_NS[i]:g} ns")
+            row.append(max(values))
+        found[edge] = row
+    return found
+
+
+def latch_view(cell, figures, area):
+    logic = sequential.logic_of(cell)
+    loads = bench.loads_pf(cell.drive)
+    if not figures.leakage:
+        raise tables.CharacterizeError(f"{cell.name}: no leakage was measured")
+    leakage = [(logic.when(state), _number(value)) for state, value in figures.leakage.items()]
+    mean = sum(figures.leakage.values()) / len(figures.leakage)
+    closing = "falling" if logic.opening_rise else "rising"
+    slews = sequential.CONSTRAINT_SLEWS_NS
+
+    checks = {}
+    for kind, pin, rising in logic.constraints():
+        values = figures.constraint.get((kind, pin, rising))
+        if values is None:
+            raise tables.CharacterizeError(f"{cell.name}: no {kind} of {pin} "
+                                           f"{'rise' if rising else 'fall'} was measured")
+        if kind == "pulse":
+            key, template, text = (pin, "min_pulse_width"), "pulse_3", indexed(values, slews)
+        else:
+            key, template = (logic.clock, f"{kind}_{closing}"), "constraint_3x3"
+            text = indexed(values, slews, slews)
+        group = checks.setdefault(pin, {}).setdefault(
+            key, {"pin": key[0], "kind": key[1], "template": template})
+        group["rise" if rising else "fall"] = text
+
+    inputs = []
+    for pin in cell.inputs:
+        rise, fall = tables.pin_capacitance(figures, pin)
+        entry = {"name": pin, "rise": _number(rise), "fall": _number(fall),
+                 "capacitance": _number(max(rise, fall)), "clock": pin == logic.clock,
+                 "checks": list(checks.get(pin, {}).values()), "energy": None}
+        if pin == logic.clock:
+            energy = clock_energy(figures, pin, cell.name)
+            entry["energy"] = {edge: indexed(row, bench.SLEWS_NS) for edge, row in energy.items()}
+        inputs.append(entry)
+
+    arcs = logic.arcs()
+    outputs = [_output_view(cell, output, text, arcs, figures, loads)
+               for output, text in cell.functions]
+    supplies = [{"name": s, "type": SUPPLIES[s][0], "bias": SUPPLIES[s][1]
+                 if SUPPLIES[s][1] in cell.supplies else None} for s in cell.supplies]
+    storage = [(key, logic.texts[key]) for key in sorted(logic.texts)]
+    return {"name": cell.name, "area": _number(area), "leakage": leakage,
+            "cell_leakage": _number(mean), "supplies": supplies, "inputs": inputs,
+            "outputs": outputs, "antenna": False, "latch": storage}
 
 
 def render(corner, views):
     return TEMPLATES.get_template("library.lib.j2").render(
         library=corner.library, conditions=_conditions(corner), vdd=_number(corner.vdd),
-        temp=_number(corner.temp), max_slew=_number(MAX_SLEW_NS), cells=views, table=table)
+        temp=_number(corner.temp), max_slew=_number(MAX_SLEW_NS), cells=views, table=table,
+        sequential=any(view.get("latch") for view in views))

@@ -26,6 +26,7 @@ class Outcome:
     seconds:     float
     transients:  int
     figures:     object
+    constraint_transients: int = 0
 
 
 def ngspice(deck, folder, what):

@@ -19,6 +19,8 @@ class Figures:
     timing:      dict = field(default_factory=dict)   # (pin, output, before, slew, load)
     charge:      dict = field(default_factory=dict)   # (pin, rising, before) -> fF
     leakage:     dict = field(default_factory=dict)   # state tuple -> nW
+    energy:      dict = field(default_factory=dict)   # (pin, rising, before, slew) -> pJ
+    constraint:  dict = field(default_factory=dict)   # (kind, pin, rising) -> ns table
 
 
 def _where(run, point, case=None):

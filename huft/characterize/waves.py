@@ -44,6 +44,16 @@ def crossing(time, value, level, rising, after=0.0):
     return float(time[i] + share * (time[i + 1] - time[i]))
 
 
+def crossings(time, value, level, rising, after=0.0):
+    """Every time after 'after' at which value passes level in the given direction."""
+    if rising:
+        hits = np.nonzero((value[:-1] < level) & (value[1:] >= level) & (time[1:] > after))[0]
+    else:
+        hits = np.nonzero((value[:-1] > level) & (value[1:] <= level) & (time[1:] > after))[0]
+    shares = (level - value[hits]) / (value[hits + 1] - value[hits])
+    return [float(t) for t in time[hits] + shares * (time[hits + 1] - time[hits])]
+
+
 def slew(time, value, vdd, rising, low=0.2, high=0.8, after=0.0):
     """Transition time between the two thresholds, as shares of vdd."""
     first, second = (low, high) if rising else (high, low)

@@ -1,0 +1,313 @@
+# ----------------------------------------------------------------------------
+# latch.py  States, arcs and constraint races of a latch
+# ----------------------------------------------------------------------------
+import collections
+import itertools
+from dataclasses import dataclass
+
+from huft.characterize.logic import Expression, FunctionError
+
+STATE, STATE_N = "IQ", "IQ_N"
+KEYS = ("enable", "data_in", "clear", "preset")
+
+
+@dataclass(frozen=True)
+class State:
+    vector: tuple           # ((pin, level), ...) in input order
+    stored: int
+
+    @property
+    def levels(self):
+        return dict(self.vector)
+
+    @property
+    def side(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.vector) + f" {STATE}={self.stored}"
+
+
+@dataclass(frozen=True)
+class Case:
+    """One input edge from one state, and the edge that it makes on an output."""
+    pin:     str
+    rising:  bool
+    state:   State
+    output:  str
+    output_rising: bool
+
+    @property
+    def before(self):
+        return self.state.vector + ((STATE, self.state.stored),)
+
+    @property
+    def side(self):
+        return self.state.side
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing group of an output."""
+    pin:    str
+    output: str
+    kind:   str             # combinational, rising_edge, falling_edge, clear or preset
+    sense:  str
+    cases:  tuple
+
+
+@dataclass(frozen=True)
+class Race:
+    """Two input events whose order decides what the latch ends with."""
+    kind:     str           # setup, hold, recovery, removal or pulse
+    pin:      str           # the constrained pin
+    related:  str
+    rising:   bool          # the constrained pin's edge
+    state:    State
+    events:   tuple         # (pins of the first event, pins of the second)
+    shown:    tuple         # {output: (before, between, after)} as pairs
+
+    @property
+    def moving(self):
+        """Pins of the event that switches the outputs; none where they must stand."""
+        if any(between != after for _, (_, between, after) in self.shown):
+            return self.events[1]
+        if any(before != between for _, (before, between, _) in self.shown):
+            return self.events[0]
+        return ()
+
+
+class LatchLogic:
+    def __init__(self, name, inputs, functions, latch):
+        self.name = name
+        self.inputs = tuple(inputs)
+        self.functions = {output: Expression(text) for output, text in functions}
+        given = dict(latch)
+        unknown = sorted(set(given) - set(KEYS))
+        if unknown:
+            raise FunctionError(f"{name}: the latch has {', '.join(unknown)}, "
+                                f"which is no latch attribute")
+        for key in ("enable", "data_in"):
+            if key not in given:
+                raise FunctionError(f"{name}: the latch has no {key}")
+        self.texts = given
+        self.controls = {key: Expression(text) for key, text in given.items()}
+        known = set(self.inputs)
+        for key, expression in self.controls.items():
+            stray = [n for n in expression.names if n not in known]
+            if stray:
+                raise FunctionError(f"{name}: the latch's {key} names {', '.join(stray)}, "
+                                    f"which is no input")
+        for output, expression in self.functions.items():
+            stray = [n for n in expression.names if n not in known | {STATE, STATE_N}]
+            if stray:
+                raise FunctionError(f"{name}: function of {output} names {', '.join(stray)}, "
+                                    f"which is no input or state")
+        self.clock = self._single("enable")
+        opened = self.controls["enable"]({**dict.fromkeys(self.inputs, 0), self.clock: 1})
+        self.opening_rise = bool(opened)
+        self.asynchronous = [self._single(key) for key in ("clear", "preset")
+                             if key in self.controls]
+        self.data = list(self.controls["data_in"].names)
+
+    def _single(self, key):
+        names = self.controls[key].names
+        if len(names) != 1:
+            raise FunctionError(f"{self.name}: the latch's {key} must name one pin, "
+                                f"not {len(names)}")
+        return names[0]
+
+    # ------------------------------------------------------------------------
+    # Levels
+    # ------------------------------------------------------------------------
+    def _active(self, key, levels):
+        return key in self.controls and self.controls[key](levels) == 1
+
+    def settle(self, levels, stored):
+        """Stored level after the inputs have stood at levels."""
+        clear, preset = self._active("clear", levels), self._active("preset", levels)
+        if clear and preset:
+            return None
+        if clear:
+            return 0
+        if preset:
+            return 1
+        if self._active("enable", levels):
+            return self.controls["data_in"](levels)
+        return stored
+
+    def determined(self, levels):
+        return self.settle(levels, 0) == self.settle(levels, 1) is not None
+
+    def shown(self, levels, stored):
+        values = {**levels, STATE: stored, STATE_N: 1 - stored}
+        return {output: function(values) for output, function in self.functions.items()}
+
+    def vectors(self):
+        return [tuple(zip(self.inputs, levels))
+                for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+
+    def states(self):
+        """Every state, in counting order; a holding vector gives one for each stored level."""
+        found = []
+        for vector in self.vectors():
+            levels = dict(vector)
+            if self.determined(levels):
+                found.append(State(vector, self.settle(levels, 0)))
+            elif self.settle(levels, 0) is not None:
+                found += [State(vector, 0), State(vector, 1)]
+        return found
+
+    def step(self, state, pins):
+        levels = {**state.levels, **{p: 1 - state.levels[p] for p in pins}}
+        stored = self.settle(levels, state.stored)
+        return State(tuple((p, levels[p]) for p in self.inputs), stored)
+
+    def when(self, state):
+        words = [pin if level else f"!{pin}" for pin, level in state.vector]
+        for output, level in self.shown(state.levels, state.stored).items():
+            words.append(output if level else f"!{output}")
+        return "&".join(words)
+
+    # ------------------------------------------------------------------------
+    # Ways into a state
+    # ------------------------------------------------------------------------
+    def way(self, state):
+        """The shortest input sequence into a state from a vector that sets its stored level.
+
+        The stored level stays put on the way, so no output moves before the timed edge.
+        """
+        if self.determined(state.levels):
+            return (state.vector,)
+        starts = [s for s in self.states() if self.determined(s.levels)
+                  and s.stored == state.stored]
+        paths = {s: (s.vector,) for s in starts}
+        queue = collections.deque(starts)
+        while queue:
+            here = queue.popleft()
+            for pin in self.inputs:
+                there = self.step(here, (pin,))
+                if there.stored != state.stored or there in paths:
+                    continue
+                paths[there] = paths[here] + (there.vector,)
+                if there == state:
+                    return paths[there]
+                queue.append(there)
+        raise FunctionError(f"{self.name}: no input sequence reaches {state.side}")
+
+    # ------------------------------------------------------------------------
+    # Arcs
+    # ------------------------------------------------------------------------
+    def cases(self, pin):
+        found = []
+        for state in self.states():
+            after = self.step(state, (pin,))
+            if after.stored is None:
+                continue
+            old = self.shown(state.levels, state.stored)
+            new = self.shown(after.levels, after.stored)
+            for output in self.functions:
+                if old[output] != new[output]:
+                    found.append(Case(pin, state.levels[pin] == 0, state, output,
+                                      new[output] == 1))
+        return found
+
+    def _asserting(self, pin):
+        """The level at which an asynchronous pin acts, and the stored level that it forces."""
+        for key, forced in (("clear", 0), ("preset", 1)):
+            if key in self.controls and self.controls[key].names == [pin]:
+                return self.controls[key]({pin: 1}), forced
+        raise FunctionError(f"{self.name}: {pin} is no clear or preset of the latch")
+
+    def arcs(self):
+        """Timing groups in output and input order."""
+        found = []
+        for output in self.functions:
+            for pin in self.inputs:
+                cases = tuple(c for c in self.cases(pin) if c.output == output)
+                if not cases:
+                    continue
+                if pin == self.clock:
+                    kind = "rising_edge" if self.opening_rise else "falling_edge"
+                    found.append(Arc(pin, output, kind, "non_unate", cases))
+                    continue
+                senses = {("positive_unate" if c.rising == c.output_rising
+                           else "negative_unate") for c in cases}
+                if pin in self.asynchronous:
+                    level, forced = self._asserting(pin)
+                    shown = self.shown(dict.fromkeys(self.inputs, 0), forced)[output]
+                    kind = "clear" if shown == 0 else "preset"
+                    sense = senses.pop() if len(senses) == 1 else "non_unate"
+                    found.append(Arc(pin, output, kind, sense, cases))
+                    continue
+                for sense in ("positive_unate", "negative_unate"):
+                    chosen = tuple(c for c in cases if (c.rising == c.output_rising)
+                                   == (sense == "positive_unate"))
+                    if chosen:
+                        found.append(Arc(pin, output, "combinational", sense, chosen))
+        return found
+
+    # ------------------------------------------------------------------------
+    # Constraint races
+    # ------------------------------------------------------------------------
+    def _outcome(self, state, events):
+        shown = [self.shown(state.levels, state.stored)]
+        for pins in events:
+            state = self.step(state, pins)
+            if state.stored is None:
+                return None
+            shown.append(self.shown(state.levels, state.stored))
+        return tuple((output, tuple(levels[output] for levels in shown))
+                     for output in self.functions)
+
+    def races(self, kind, pin):
+        """Every state from which the constraint decides the outcome, with its events."""
+        clock = self.clock
+        found = []
+        for state in self.states():
+            levels = state.levels
+            if kind == "pulse":
+                if pin == clock:
+                    active = 1 if self.opening_rise else 0
+                else:
+                    active, _ = self._asserting(pin)
+                if levels[pin] == active:
+                    continue
+                events = ((pin,), (pin,))
+                shown = self._outcome(state, events)
+                if shown is None or all(levels[0] == levels[2] for _, levels in shown):
+                    continue
+                found.append(Race(kind, pin, pin, levels[pin] == 0, state, events, shown))
+                continue
+            open_level = 1 if self.opening_rise else 0
+            if levels[clock] != open_level:
+                continue
+            if kind in ("recovery", "removal"):
+                level, _ = self._asserting(pin)
+                if levels[pin] != level:
+                    continue
+            first, second = ((pin,), (clock,)) if kind in ("setup", "recovery") \
+                else ((clock,), (pin,))
+            shown = self._outcome(state, (first, second))
+            other = self._outcome(state, (second, first))
+            if shown is None or other is None:
+                continue
+            if all(a[1][2] == b[1][2] for a, b in zip(shown, other)):
+                continue
+            found.append(Race(kind, pin, clock, levels[pin] == 0, state, (first, second),
+                              shown))
+        return found
+
+    def constraints(self):
+        """(kind, pin, rising) of every constraint table, in Liberty order."""
+        found = []
+        for pin in self.data:
+            for kind in ("setup", "hold"):
+                for rising in (True, False):
+                    found.append((kind, pin, rising))
+        for pin in self.asynchronous:
+            level, _ = self._asserting(pin)
+            for kind in ("recovery", "removal"):
+                found.append((kind, pin, level == 0))
+        found.append(("pulse", self.clock, self.opening_rise))
+        for pin in self.asynchronous:
+            level, _ = self._asserting(pin)
+            found.append(("pulse", pin, level == 1))
+        return found
