@@ -522,10 +522,14 @@ def latch_figures():
     for pin in CFGLAT.inputs:
         for rising in (True, False):
             figures.charge[(pin, rising, (("D", 0),))] = 1.5 if rising else 1.2
+    # the greater of two states wins in either order: D=0 on rise, D=1 on fall
     for rising in (True, False):
         for i in range(7):
-            figures.energy[("GATE", rising, (("D", 0),), i)] = 0.004 if rising else 0.012
-            figures.energy[("GATE", rising, (("D", 1),), i)] = 0.003
+            for reset, scale in ((1, 1.0), (0, 10.0)):
+                for d, rise, fall in ((0, 0.004, 0.002), (1, 0.003, 0.012)):
+                    before = (("D", d), ("GATE", 0), ("RESET_B", reset), ("IQ", 0))
+                    figures.energy[("GATE", rising, before, i)] = \
+                        scale * (rise if rising else fall)
     for table in logic().constraints():
         shape = (3,) if table[0] == "pulse" else (3, 3)
         figures.constraint[table] = np.full(shape, 0.05)
@@ -556,10 +560,14 @@ def test_latch_liberty_reads_back_as_agreed(tmp_path):
     gate, found = timings("GATE")
     assert reader.text(gate["clock"]) == "true"
     assert found == [("GATE", "min_pulse_width", ["rise_constraint"])]
-    power = reader.one(gate.get_groups("internal_power"), "GATE power")
-    rise = reader.one(power.get_groups("rise_power"), "rise_power")
-    assert reader.text(rise.args[0]) == "energy_7"
-    assert rise.get_array("values").ravel().tolist() == [0.004] * 7
+    powers = {reader.text(p["when"]): p for p in gate.get_groups("internal_power")}
+    assert sorted(powers) == ["!RESET_B", "RESET_B"]
+    for when, scale in (("RESET_B", 1.0), ("!RESET_B", 10.0)):
+        rise = reader.one(powers[when].get_groups("rise_power"), "rise_power")
+        fall = reader.one(powers[when].get_groups("fall_power"), "fall_power")
+        assert reader.text(rise.args[0]) == "energy_7"
+        assert rise.get_array("values").ravel() == pytest.approx([scale * 0.004] * 7)
+        assert fall.get_array("values").ravel() == pytest.approx([scale * 0.012] * 7)
     _, reset = timings("RESET_B")
     assert reset == [("GATE", "recovery_falling", ["rise_constraint"]),
                      ("GATE", "removal_falling", ["rise_constraint"]),
@@ -591,10 +599,18 @@ def test_missing_constraint_table_fails():
         liberty.cell_view(CFGLAT, figures, 21.0)
 
 
+def test_clock_without_any_energy_fails():
+    figures = latch_figures()
+    figures.energy = {}
+    with pytest.raises(tables.CharacterizeError, match="huft__cfglat_1: no energy of GATE"):
+        liberty.cell_view(CFGLAT, figures, 21.0)
+
+
 def test_missing_clock_energy_fails():
     figures = latch_figures()
     figures.energy = {k: v for k, v in figures.energy.items() if k[3] != 4}
-    with pytest.raises(tables.CharacterizeError, match="no rise energy of GATE.*0.282311"):
+    with pytest.raises(tables.CharacterizeError,
+                       match="no rise energy of GATE.*0.282311 ns with RESET_B=0"):
         liberty.cell_view(CFGLAT, figures, 21.0)
 
 

@@ -158,19 +158,29 @@ def _output_view(cell, output, text, arcs, figures, loads):
             "loads": loads, "max_capacitance": _number(largest)}
 
 
-def clock_energy(figures, pin, cell):
-    """rise and fall energy over the slews, the greatest over states that move no output."""
+def clock_energy(figures, pin, cell, asynchronous=()):
+    """{levels: {rise, fall}}, energy over the slews for each level of the clear and
+    preset pins, the greatest over the states that move no output."""
     found = {}
-    for rising, edge in ((True, "rise"), (False, "fall")):
-        row = []
-        for i in range(len(bench.SLEWS_NS)):
-            values = [v for (p, r, _, s), v in figures.energy.items()
-                      if p == pin and r == rising and s == i]
-            if not values:
-                raise tables.CharacterizeError(f"{cell}: no {edge} energy of {pin} was "
-                                               f"measured at slew {bench.SLEWS_NS[i]:g} ns")
-            row.append(max(values))
-        found[edge] = row
+    keys = sorted({tuple((a, dict(before)[a]) for a in asynchronous)
+                   for (p, _, before, _), _ in figures.energy.items() if p == pin})
+    if not keys:
+        raise tables.CharacterizeError(f"{cell}: no energy of {pin} was measured")
+    for key in keys:
+        found[key] = {}
+        for rising, edge in ((True, "rise"), (False, "fall")):
+            row = []
+            for i in range(len(bench.SLEWS_NS)):
+                values = [v for (p, r, before, s), v in figures.energy.items()
+                          if p == pin and r == rising and s == i
+                          and all(dict(before)[a] == level for a, level in key)]
+                if not values:
+                    raise tables.CharacterizeError(
+                        f"{cell}: no {edge} energy of {pin} was measured at slew "
+                        f"{bench.SLEWS_NS[i]:g} ns" + "".join(f" with {a}={level}"
+                                                              for a, level in key))
+                row.append(max(values))
+            found[key][edge] = row
     return found
 
 
@@ -206,8 +216,13 @@ def latch_view(cell, figures, area):
                  "capacitance": _number(max(rise, fall)), "clock": pin == logic.clock,
                  "checks": list(checks.get(pin, {}).values()), "energy": None}
         if pin == logic.clock:
-            energy = clock_energy(figures, pin, cell.name)
-            entry["energy"] = {edge: indexed(row, bench.SLEWS_NS) for edge, row in energy.items()}
+            # a clear or preset held active changes what the clock drives, so each of
+            # their levels takes its own group
+            energy = clock_energy(figures, pin, cell.name, logic.asynchronous)
+            entry["energy"] = [
+                {"when": "&".join(a if level else f"!{a}" for a, level in key),
+                 **{edge: indexed(row, bench.SLEWS_NS) for edge, row in rows.items()}}
+                for key, rows in energy.items()]
         inputs.append(entry)
 
     arcs = logic.arcs()

@@ -14,15 +14,16 @@ from huft.characterize.latch import LatchLogic
 from huft.characterize.runner import RESIDUE_NW, Outcome
 from huft.characterize.session import Session
 
-PRE_NS              = 0.5                 # each step of the way into a stored state
-PRE_SLEW_NS         = SLEWS_NS[2]
-CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)    # the kit's constraint index
-CONSTRAINT_STEP_NS  = 0.005
-FAR_NS              = 1.0                 # after the later ramp, at the far gap and the end
-LEAKAGE_NS          = 1e6                 # 1 ms at rest before the leakage is read
-LEAKAGE_GMIN        = 1e-15
-FINAL_SHARE         = 0.1                 # of vdd, for an output at the end of a leakage run
-LAST_NS             = 1e10                # the last point of every input source
+PRE_NS               = 1.0                 # each step of the way into a stored state
+SETTLE_SEQUENTIAL_NS = 1.2                 # after a timed edge, at the least load
+PRE_SLEW_NS          = SLEWS_NS[2]
+CONSTRAINT_SLEWS_NS  = (0.01, 0.5, 1.5)    # the kit's constraint index
+CONSTRAINT_STEP_NS   = 0.005
+FAR_NS               = 1.0                 # after the later ramp, at the far gap and the end
+LEAKAGE_NS           = 1e6                 # 1 ms at rest before the leakage is read
+LEAKAGE_GMIN         = 1e-15
+FINAL_SHARE          = 0.1                 # of vdd, for an output at the end of a leakage run
+LAST_NS              = 1e10                # the last point of every input source
 
 
 # ----------------------------------------------------------------------------
@@ -188,10 +189,12 @@ def move_trial(run, move):
     ramp = slew / RAMP_SHARE
     smallest = run.loads[0]
     load = run.loads[move.load] if move.loaded else smallest
-    settle = SETTLE_NS + SETTLE_NS_PF * load / run.drive
+    # GATE to Q_N passes six stages, 0.64 ns at ss after extraction, so the
+    # record runs longer than a combinational one at the same time step
+    settle = SETTLE_SEQUENTIAL_NS + SETTLE_NS_PF * load / run.drive
     at = begin + START_NS + ramp / 2
     loads = tuple((o, load if o == move.loaded else smallest) for o in run.logic.functions)
-    step = max(ramp, settle) / STEPS
+    step = max(ramp, SETTLE_NS + SETTLE_NS_PF * load / run.drive) / STEPS
     return Trial(move.way[0], edges + ((move.pin, at, slew),), loads, begin,
                  begin + START_NS + ramp + settle, step)
 
