@@ -165,9 +165,117 @@ deck:
   of the table delays through the later of S and S_N by more than that
   tolerance.
 
-The figures of the run named below are listed in Section 6.
+The figures of the run named below are listed in Section 7.
 
-5. Verilog
+5. Sequential cells
+===================
+
+A latch (huft__cfglat_1) is characterised by ``huft.characterize.sequential``
+from the catalogue's ``latch`` entry, which names Liberty's enable, data_in
+and clear. Its Liberty holds a ``latch ("IQ", "IQ_N")`` group with those
+attributes, and Q and Q_N are the functions IQ and IQ_N. The arcs are listed
+in the table below. Each takes the slowest side state that it allows, on the
+7 x 7 tables of Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Arc
+     - Timing type and sense
+     - States measured
+   * - D to Q, D to Q_N
+     - combinational, positive and negative unate
+     - GATE = 1, RESET_B = 1
+   * - GATE to Q, GATE to Q_N
+     - rising_edge, non_unate
+     - GATE rising with D opposite to the stored level, RESET_B = 1
+   * - RESET_B to Q, RESET_B to Q_N
+     - clear (positive unate) and preset (negative unate)
+     - RESET_B falling from a stored 1 (GATE = 0 with D at either level, or
+       GATE = 1 with D = 1); RESET_B rising with GATE = 1 and D = 1
+
+A stored level is set by the inputs, never by an initial condition. Each
+transient starts from the operating point of a vector that determines the
+level (GATE = 1, or RESET_B = 0) and walks to the timed state one input at a
+time, 1 ns a step, on ramps of the third slew, so no output moves before the
+timed edge. The record runs 1.2 ns past the timed ramp at the least load,
+because GATE to Q_N passes six stages and takes 0.64 ns at ss after
+extraction, while the time step stays that of a combinational arc.
+
+The constraints are found by search, each on a 3 x 3 table over the related
+and the constrained pin's transition (0.01, 0.5 and 1.5 ns, the kit's index),
+and the pulse widths on three related-pin transitions. A gap is measured
+between the 50% points of the two edges, and both outputs carry the least
+table load. A gap passes when both outputs end at the level that the function
+gives and the criterion in the table below holds. The reference delay is
+taken at a far gap, half of each ramp plus 1 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 26 30
+
+   * - Constraint
+     - Liberty group (pin)
+     - Gap
+     - Pass criterion
+   * - Setup
+     - setup_falling (D), rise and fall
+     - D edge to GATE falling
+     - each output's delay from D is at most 1.1 times the reference
+   * - Hold
+     - hold_falling (D), rise and fall
+     - GATE falling to D edge
+     - neither output moves by more than 10% of VDD
+   * - Recovery
+     - recovery_falling (RESET_B), rise
+     - RESET_B rising to GATE falling, D = 1
+     - each output's delay from RESET_B is at most 1.1 times the reference
+   * - Removal
+     - removal_falling (RESET_B), rise
+     - GATE falling to RESET_B rising, D = 1
+     - neither output moves by more than 10% of VDD
+   * - GATE high pulse
+     - min_pulse_width (GATE), rise
+     - GATE rising to GATE falling
+     - each output's delay from GATE is at most 1.1 times a long pulse's
+   * - RESET_B low pulse
+     - min_pulse_width (RESET_B), fall
+     - RESET_B falling to RESET_B rising, from a stored 1
+     - each output's delay from RESET_B is at most 1.1 times a long pulse's
+
+A search first brackets the edge, starting from the neighbouring table
+point's result (from three found points where they form a parallelogram)
+with a first step of 8 ps, or of 32 ps from a distant point, that doubles at
+most 12 times, and then bisects to
+1 ps in at most 14 steps. The time step is at most 5 ps. A search that does
+not bracket its edge, or would need more than 14 steps, stops the
+characterisation with the cell, corner and constraint named. Side states
+(the level of D in a pulse) are searched at the table's four corner points,
+and the rest of the table takes the state that was worst there. The table
+value is the greatest over the states searched.
+
+Each run of a latch (one corner and one pin's arcs, or one constraint pin)
+keeps one ngspice process open through its pipe (``ngspice -p``), loads the
+circuit once and sends one transient at a time, because a search decides its
+next gap from the last record. The runs share the worker pool of the
+combinational cells.
+
+GATE carries internal energy for the edges that move no output, as
+rise_power and fall_power over its transition. A held RESET_B = 0 changes
+what GATE drives, so the pin has one group for ``RESET_B`` and one for
+``!RESET_B``, each the greatest over its states. Leakage is given for every
+input vector, and for both stored levels where the latch holds (GATE = 0,
+RESET_B = 1), with ``when`` naming Q and Q_N. Each such state is reached by
+its input sequence and then held for 1 ms before the supply current is read.
+
+The constraints were checked once against a separate batch ngspice sweep,
+outside the characteriser, on the schematic at tt with both slews at 10 ps:
+setup of a rising D found 14 ps, and the sweep at 1 ps steps put the 10%
+push-out of Q_N between 13 ps (10.4%) and 14 ps (7.5%). At 7 ps Q never
+rose, and at 28 ps the push-out was 0.2%.
+
+6. Verilog
 ==========
 
 verilog/CELL.v holds one module for each cell, with the ports in the order
@@ -218,10 +326,10 @@ A negative hold or removal is written as read, while the function uses the
 undelayed inputs. Icarus Verilog ignores timing checks, so neither sign-off
 nor the tests exercise the notifier.
 
-6. Figures
+7. Figures
 ==========
 
-The figures below come from ``.ci/run`` on a clean clone of commit c9eed3b,
+The figures below come from ``.ci/run`` on a clean clone of commit d2c87e0,
 on 8 cores, with the Liberty that is committed.
 
 .. list-table::
@@ -233,17 +341,21 @@ on 8 cores, with the Liberty that is committed.
      - ss
      - ff
    * - Runs
-     - 9
-     - 9
-     - 9
+     - 22
+     - 22
+     - 22
    * - Transients
-     - 1,080
-     - 1,080
-     - 1,080
+     - 2,595
+     - 2,642
+     - 2,546
+   * - Of which constraint searches (cfglat_1)
+     - 651
+     - 698
+     - 602
    * - ngspice time, summed over runs (s)
-     - 140
-     - 138
-     - 140
+     - 515
+     - 536
+     - 545
    * - Select delay and transition on ideal ramps, table against ngspice
      - +0.0 to +0.9%
      - +0.0 to +0.4%
@@ -253,10 +365,17 @@ on 8 cores, with the Liberty that is committed.
      - +5.2 to +33.2%
      - -0.1 to +33.4%
 
-The whole characterisation took 61 s on 8 workers, against the plan's budget
-of 10 minutes. In sign-off's ``arcs`` every delay, transition, capacitance,
-leakage and energy item passed except the select delays and one select
-transition, which lie 5 to 41% above the ideal-source figures (Section 4).
+The whole characterisation took 210 s on 8 workers, against the plan's budget
+of 10 minutes, and cfglat_1's constraints took 1,951 transients at the three
+corners, against 7,000 for the library. The latch's runs are the longest, so
+they set the time.
+
+In sign-off's ``arcs`` every delay, transition, capacitance, leakage and
+energy item passed except the select delays and one select transition of
+tgmux2_1, which lie 5 to 41% above the ideal-source figures (Section 4). All
+126 items of cfglat_1 passed, its setup, hold, recovery, removal and pulse
+widths among them: at each, the latch worked at the table value plus the
+tolerance and was disturbed 30% short of it.
 
 The slice tables overstate the path because they add the later select's
 delay. spbuf_2 drives S through two stages and S_N through one, so S_N

@@ -145,15 +145,16 @@ catalogue, with a fixed seed. The content is given in the table below.
        output port
    * - Long net
      - the input ``far_in`` enters at the left edge of the first row and
-       drives ``far_inv`` (``huft__inv_1``, whose A is the smallest input
-       gate of the library, 0.2475 um2) at the right end of that row
+       drives GATE of ``far_gate`` (``huft__cfglat_1``, whose GATE is the
+       smallest input gate of the library, 0.126 um2) at the right end of
+       that row; its other inputs are driven like any other instance's
    * - Clock
      - none yet; the SDC times the port paths against a virtual clock
 
 The long net is driven from a port, so no driver diffusion raises its
 antenna limit. Routed on met1 alone, its side area over the gate would be
-about 2 x 330 x 0.35 / 0.2475 = 930, where the technology LEF allows 400, so
-antenna repair must insert a diode on it, and ``huft.flow.antenna`` fails
+about 2 x 330 x 0.35 / 0.126 = 1,830, where the technology LEF allows 400,
+so antenna repair must insert a diode on it, and ``huft.flow.antenna`` fails
 the block when it does not.
 
 Two decap_8 placed at the starts of two rows that share VPWR once gave two
@@ -214,7 +215,7 @@ used as now drawn.
 6. Figures
 ==========
 
-The figures below come from the .ci/run of commit 34e31f6 on a clean clone,
+The figures below come from the .ci/run of commit d2c87e0 on a clean clone,
 on 8 cores, and are printed by that run or read from its flow's reports.
 
 .. list-table::
@@ -224,33 +225,34 @@ on 8 cores, and are printed by that run or read from its flow's reports.
    * - Figure
      - Value
    * - Flow time, netlist to final GDS
-     - 57 s (budget 300 s)
+     - 61 s (budget 300 s)
    * - Netlist instances
-     - 61: two of each row cell in the mixed network, 32 at the row ends
-       and ``far_inv``. Each row cell is used four times, ``huft__diode_2``
-       six and ``huft__inv_1`` seven times.
+     - 65: two of each row cell in the mixed network, 34 at the row ends
+       and ``far_gate``. Each row cell is used four times,
+       ``huft__cfglat_1`` five and ``huft__inv_1`` and ``huft__diode_2``
+       six times.
    * - Instances added by the flow
-     - 264 ``huft__tap_1``, 1707 ``huft__fill_8``, 71 ``_4``, 226 ``_2``,
-       269 ``_1`` and 3 ``huft__diode_2``
+     - 264 ``huft__tap_1``, 1692 ``huft__fill_8``, 83 ``_4``, 225 ``_2``,
+       269 ``_1`` and 4 ``huft__diode_2``
    * - Utilisation
-     - 3.02% (861.5 um2 of cells other than fill in a core of 28,489.8 um2)
+     - 3.51% (1,000.3 um2 of cells other than fill in a core of 28,489.8 um2)
    * - Routed wire length
-     - 3,200 um (met1 2,758, met2 399, met3 42) with 147 vias, 37 signal
+     - 3,232 um (met1 1,701, met2 517, met3 1,014) with 218 vias, 46 signal
        nets
    * - Detailed routing violations
      - 0
    * - Antennas
-     - three violations after global routing, repaired by three diodes
-       (one on ``far_in``, two on the outputs of a tie cell at a row
-       start); on the final block 0 violations, 3 diodes inserted, 37 nets
-       checked
+     - four violations after global routing, repaired by four diodes (on
+       ``far_in``, on the Q_N of a cfglat_1 at a row start, on the Y of an
+       inv_1 and on the HI of a tie cell); on the final block 0 violations,
+       4 diodes inserted, 46 nets checked
    * - Routed length of ``far_in``
-     - 329.89 um
+     - 326.65 um
    * - Pin access
-     - 0 of 70 cell pins without an access point
+     - 0 of 93 cell pins without an access point
    * - Worst tap distance
-     - 13.897 um, the p diffusion of ``start13_decap_8`` at the start of
+     - 13.897 um, the p diffusion of ``start13_decap_4`` at the start of
        ROW_13, as at every row start whose own first tap is 27.6 um away
    * - Sign-off ``routed``
-     - 17 of 17 items passed: KLayout and Magic DRC, LVS, and every row cell
+     - 18 of 18 items passed: KLayout and Magic DRC, LVS, and every row cell
        used as now drawn

@@ -460,10 +460,10 @@ m gate, so s reaches its trunk on met1. x, yn and yp take no contact.
 ===========
 
 Sign-off places every pair of row cells side by side in every flip, up to
-500 junctions on an ordinary run and 5,000 with ``--release``. The fourteen
-cells built so far give 406 junctions in 24 rows (``signoff run
-signoff/huft.toml`` in ``make check`` on the commit that added
-``huft__diode_2``), so an ordinary run judges all of them.
+500 junctions on an ordinary run and 5,000 with ``--release``. The fifteen
+cells built so far give 465 junctions in 26 rows (``signoff run
+signoff/huft.toml`` in the ``.ci/run`` of commit d2c87e0, which added
+``huft__cfglat_1``), so an ordinary run judges all of them.
 With the 19 row cells of the first release, the antenna diode among them,
 there will be 741 junctions, of which an ordinary run judges 500 and the
 release run all.
