@@ -220,23 +220,10 @@ def measure_move(run, move, trial, wave, figures):
         after = logic.step(move.state, (move.pin,))
         old = logic.shown(move.state.levels, move.state.stored)
         new = logic.shown(after.levels, after.stored)
-        for output in logic.functions:
-            column = wave.get(f"v({output.lower()})")
-            if column is None:
-                raise waves.MeasureError(f"the record lacks v({output})")
-            if abs(column[-1] - new[output] * vdd) > tables.SETTLED * vdd:
-                raise waves.MeasureError(f"{output} ends at {column[-1]:.4g} V, not settled "
-                                         f"at {new[output] * vdd:.4g} V")
-
-        currents = [wave.get(name) for name in ("i(vvpwr)", "i(vvpb)")]
-        if any(c is None for c in currents):
-            raise waves.MeasureError("the record lacks a supply current")
-        supply = -vdd * (currents[0] + currents[1])
-        leakage = supply[0] * (time[-1] - time[0])
+        tables.settled(wave, {output: new[output] for output in logic.functions}, vdd)
         loads = dict(trial.loads)
         rising = sum(loads[o] for o in logic.functions if new[o] and not old[o])
-        energy_pj = (waves.charge(time, supply) - leakage) * 1e12 - rising * vdd ** 2
-        waves.finite(energy_pj, "the internal energy")
+        energy_pj = tables.internal_energy(wave, vdd, rising)
 
         rising_pin = move.state.levels[move.pin] == 0
         before = move.state.vector + (("IQ", move.state.stored),)
@@ -425,14 +412,8 @@ def leakage_trial(run, state):
 def leakage_nw(run, state, wave):
     """Power from every source at the end of a long rest, in nW."""
     vdd = run.corner.vdd
-    shown = run.logic.shown(state.levels, state.stored)
-    for output, level in shown.items():
-        column = wave.get(f"v({output.lower()})")
-        if column is None:
-            raise waves.MeasureError(f"the record lacks v({output})")
-        if abs(column[-1] - level * vdd) > FINAL_SHARE * vdd:
-            raise waves.MeasureError(f"{output} ends at {column[-1]:.4g} V, so the state "
-                                     f"is lost")
+    tables.settled(wave, run.logic.shown(state.levels, state.stored), vdd, FINAL_SHARE,
+                   held=True)
     watts = 0.0
     for name in ("i(vvpwr)", "i(vvpb)"):
         if name not in wave:

@@ -38,6 +38,34 @@ def _where(run, point, case=None):
             f"load {load:g} pF on {point.loaded}")
 
 
+def settled(wave, levels, vdd, share=SETTLED, held=False):
+    """Each output ends within share of vdd from the rail that levels gives it.
+
+    held names the failure as a lost stored state instead of an unsettled edge.
+    """
+    for output, level in levels.items():
+        column = wave.get(f"v({output.lower()})")
+        if column is None:
+            raise waves.MeasureError(f"the record lacks v({output})")
+        if abs(column[-1] - level * vdd) > share * vdd:
+            found = "so the state is lost" if held else f"not settled at {level * vdd:.4g} V"
+            raise waves.MeasureError(f"{output} ends at {column[-1]:.4g} V, {found}")
+
+
+def internal_energy(wave, vdd, rising_load_pf):
+    """pJ from VPWR and VPB, less the leakage at the start and the charged loads."""
+    time = wave.get("time")
+    if time is None:
+        raise waves.MeasureError("the record lacks time")
+    currents = [wave.get(name) for name in ("i(vvpwr)", "i(vvpb)")]
+    if any(c is None for c in currents):
+        raise waves.MeasureError("the record lacks a supply current")
+    supply = -vdd * (currents[0] + currents[1])
+    leakage = supply[0] * (time[-1] - time[0])
+    energy_pj = (waves.charge(time, supply) - leakage) * 1e12 - rising_load_pf * vdd ** 2
+    return waves.finite(energy_pj, "the internal energy")
+
+
 def measure(run, point, wave, figures):
     """Adds the delays, slews, energy and input charge of one transient."""
     if point.loaded is None:
@@ -51,25 +79,12 @@ def measure(run, point, wave, figures):
             raise waves.MeasureError("no output moves")
 
         after = dict(point.transition.after())
-        for output, function in run.logic.functions.items():
-            final = function(after) * vdd
-            column = wave.get(f"v({output.lower()})")
-            if column is None:
-                raise waves.MeasureError(f"the record lacks v({output})")
-            if abs(column[-1] - final) > SETTLED * vdd:
-                raise waves.MeasureError(f"{output} ends at {column[-1]:.4g} V, not settled "
-                                         f"at {final:.4g} V")
-
-        currents = [wave.get(name) for name in ("i(vvpwr)", "i(vvpb)")]
-        if any(c is None for c in currents):
-            raise waves.MeasureError("the record lacks a supply current")
-        supply = -vdd * (currents[0] + currents[1])
-        leakage = supply[0] * (time[-1] - time[0])
+        settled(wave, {output: function(after)
+                       for output, function in run.logic.functions.items()}, vdd)
         rising_loads = sum(run.loads[point.load] if o == point.loaded else run.loads[0]
                            for o, f in run.logic.functions.items()
                            if f(after) and not f(dict(point.transition.before)))
-        energy_pj = (waves.charge(time, supply) - leakage) * 1e12 - rising_loads * vdd ** 2
-        waves.finite(energy_pj, "the internal energy")
+        energy_pj = internal_energy(wave, vdd, rising_loads)
 
         for case in cases:
             try:
