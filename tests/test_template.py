@@ -6,7 +6,7 @@ import pytest
 from huft import rules, tech
 from huft.cells.catalogue import CELLS
 from huft.layout.gate import Crossing, TransmissionGate
-from huft.layout.shapes import CellLayout, LayoutError
+from huft.layout.shapes import CellLayout, LayoutError, gap as _gap
 from huft.layout.stack import Contact, Row, Stack
 from huft.layout.transistor import Transistor
 
@@ -102,6 +102,30 @@ def test_jog_keeps_li1_clear_of_the_right_side(first, jogged):
         assert jog_x + tech.RULES["li.1"] // 2 <= stack.width - tech.EDGE_CLEAR["li1"]
     if jogged:
         assert stack.jogs[("Y", y_column)][0] + 85 == stack.width - 85
+
+
+NOTCH = ("the stack lets a jog leave its column 0.085 um above the strip of a one-cut "
+         "column, and the jog and the strip's 0.33 um pad then face each other across a "
+         "notch narrower than li.3")
+
+
+@pytest.mark.parametrize("y", [
+    pytest.param(1190, marks=pytest.mark.xfail(strict=True, reason=NOTCH)),
+    pytest.param(1200, marks=pytest.mark.xfail(strict=True, reason=NOTCH)),
+    1205,
+])
+def test_jog_keeps_li3_to_its_own_strip(y):
+    # a contact at y sends both 0.42 um branches aside from y - 0.42 um; the
+    # strip's pad ends at 0.53 um, so y = 1.205 um is the lowest that keeps li.3
+    stack = Stack("huft__probe", ["Y", "B", "Z"], ["Y", "B", "Z"], 420, 420, first=400,
+                  contacts=[Contact("B", y)])
+    assert stack.sites["B"].remedy == "jog"
+    for net, x in stack.jogs:
+        strips = [rect for row in (stack.n, stack.p) for transistor in row.transistors
+                  if x in transistor.columns for rect in transistor.strip_rects(x, net)]
+        for rect in stack.branch_path(net, x).rects():
+            for strip in strips:
+                assert not 0 < _gap(rect, strip) < tech.RULES["li.3"], (net, rect, strip)
 
 
 def test_branch_at_the_cell_side_moves_to_met1():
