@@ -104,22 +104,13 @@ def test_jog_keeps_li1_clear_of_the_right_side(first, jogged):
         assert stack.jogs[("Y", y_column)][0] + 85 == stack.width - 85
 
 
-NOTCH = ("the stack lets a jog leave its column 0.085 um above the strip of a one-cut "
-         "column, and the jog and the strip's 0.33 um pad then face each other across a "
-         "notch narrower than li.3")
-
-
-@pytest.mark.parametrize("y", [
-    pytest.param(1190, marks=pytest.mark.xfail(strict=True, reason=NOTCH)),
-    pytest.param(1200, marks=pytest.mark.xfail(strict=True, reason=NOTCH)),
-    1205,
-])
-def test_jog_keeps_li3_to_its_own_strip(y):
+@pytest.mark.parametrize("y, jogged", [(1190, False), (1200, False), (1205, True)])
+def test_jog_keeps_li3_to_its_own_strip(y, jogged):
     # a contact at y sends both 0.42 um branches aside from y - 0.42 um; the
     # strip's pad ends at 0.53 um, so y = 1.205 um is the lowest that keeps li.3
     stack = Stack("huft__probe", ["Y", "B", "Z"], ["Y", "B", "Z"], 420, 420, first=400,
                   contacts=[Contact("B", y)])
-    assert stack.sites["B"].remedy == "jog"
+    assert (stack.sites["B"].remedy == "jog") == jogged
     for net, x in stack.jogs:
         strips = [rect for row in (stack.n, stack.p) for transistor in row.transistors
                   if x in transistor.columns for rect in transistor.strip_rects(x, net)]

@@ -420,6 +420,25 @@ class Stack:
         rects = transistor.strip_rects(x, net)
         return max(r[3] for r in rects) if kind == "n" else min(r[1] for r in rects)
 
+    def jog_limit(self, kind, x):
+        """Nearest height to a row at which a branch may step aside.
+
+        The step's li1 runs beside the end of the column's strip. Where that
+        end is a contact's pad wider than the branch (a one-cut column), the
+        step keeps li.3 to it, so that no notch is left between the two.
+        """
+        row = self.n if kind == "n" else self.p
+        net = dict(row.columns)[x]
+        rects = self._transistor_at(row, x).strip_rects(x, net)
+        if kind == "n":
+            end = max(r[3] for r in rects)
+            widths = [r[2] - r[0] for r in rects if r[3] == end]
+        else:
+            end = min(r[1] for r in rects)
+            widths = [r[2] - r[0] for r in rects if r[1] == end]
+        clear = tech.RULES["li.3"] if max(widths) > tech.RULES["li.1"] else 0
+        return end + HALF_LI + clear if kind == "n" else end - HALF_LI - clear
+
     def inner_contact(self, kind, x):
         """Centre of the contact nearest the channel in a column."""
         row = self.n if kind == "n" else self.p
@@ -730,8 +749,8 @@ class Stack:
         li1 = self._li1() + [(net, rect, None) for rect in self._pad_li1(x, y, None)]
         for branch_net, branch_x in moved:
             jog_x, low, high = jogs[(branch_net, branch_x)]
-            if (low < self.strip_end("n", branch_x) + HALF_LI
-                    or high > self.strip_end("p", branch_x) - HALF_LI
+            if (low < self.jog_limit("n", branch_x)
+                    or high > self.jog_limit("p", branch_x)
                     or jog_x - HALF_LI < tech.EDGE_CLEAR["li1"]
                     or jog_x + HALF_LI > self.width - tech.EDGE_CLEAR["li1"]):
                 self.jogs = saved
