@@ -189,7 +189,9 @@ of the choices below that fits. The first four cost no width.
        moves in to 0.32 from the cell side, so that its npc keeps 0.135.
    * - jog
      - on the gate, with each neighbouring branch stepped 0.34 aside in the
-       channel around the contact
+       channel around the contact. The step keeps 0.17 (li.3) from the
+       0.33 pad of a one-cut column below or above it, so that no notch is
+       left between them.
    * - met1 join
      - on the gate, with the neighbouring column's n and p contacts joined by
        met1 instead of a li1 branch, or with a net's one-row columns taken to
