@@ -5,7 +5,7 @@ import collections
 import itertools
 from dataclasses import dataclass
 
-from huft.characterize.logic import Expression, FunctionError
+from huft.characterize.logic import Expression, FunctionError, known_names
 
 STATE, STATE_N = "IQ", "IQ_N"
 KEYS = ("enable", "data_in", "clear", "preset")
@@ -91,15 +91,10 @@ class LatchLogic:
         self.controls = {key: Expression(text) for key, text in given.items()}
         known = set(self.inputs)
         for key, expression in self.controls.items():
-            stray = [n for n in expression.names if n not in known]
-            if stray:
-                raise FunctionError(f"{name}: the latch's {key} names {', '.join(stray)}, "
-                                    f"which is no input")
+            known_names(expression, known, f"{name}: the latch's {key} names")
         for output, expression in self.functions.items():
-            stray = [n for n in expression.names if n not in known | {STATE, STATE_N}]
-            if stray:
-                raise FunctionError(f"{name}: function of {output} names {', '.join(stray)}, "
-                                    f"which is no input or state")
+            known_names(expression, known | {STATE, STATE_N},
+                        f"{name}: function of {output} names", "input or state")
         self.clock = self._single("enable")
         opened = self.controls["enable"]({**dict.fromkeys(self.inputs, 0), self.clock: 1})
         self.opening_rise = bool(opened)

@@ -118,6 +118,13 @@ class Expression:
         return value(self._tree)
 
 
+def known_names(expression, known, what, noun="input"):
+    """Refuses an expression that names anything outside known."""
+    stray = [n for n in expression.names if n not in known]
+    if stray:
+        raise FunctionError(f"{what} {', '.join(stray)}, which is no {noun}")
+
+
 # ----------------------------------------------------------------------------
 # Arcs
 # ----------------------------------------------------------------------------
@@ -152,15 +159,9 @@ class CellLogic:
         self.legal = Expression(legal) if legal else None
         known = set(self.inputs)
         for output, expression in self.functions.items():
-            stray = [n for n in expression.names if n not in known]
-            if stray:
-                raise FunctionError(f"{name}: function of {output} names {', '.join(stray)}, "
-                                    f"which is no input")
+            known_names(expression, known, f"{name}: function of {output} names")
         if self.legal:
-            stray = [n for n in self.legal.names if n not in known]
-            if stray:
-                raise FunctionError(f"{name}: legal states name {', '.join(stray)}, "
-                                    f"which is no input")
+            known_names(self.legal, known, f"{name}: legal states name")
 
     def states(self):
         """Every legal input state, in counting order."""
