@@ -20,6 +20,7 @@ class Cell:
     supplies:  tuple = ("VGND", "VNB", "VPB", "VPWR")
     legal:     str = ""                # Liberty expression of the allowed input states
     latch:     tuple = ()              # (Liberty latch attribute, expression) pairs
+    flop:      tuple = ()              # (Liberty ff attribute, expression) pairs
 
     @property
     def ports(self):
@@ -40,6 +41,8 @@ CELLS = [
     Cell("huft__cfglat_1", (("Q", "IQ"), ("Q_N", "IQ_N")), ("D", "GATE", "RESET_B"),
          ("Q", "Q_N"), 1, "sequential", 1, "CORE", storage.cfglat_1,
          latch=(("enable", "GATE"), ("data_in", "D"), ("clear", "!RESET_B"))),
+    Cell("huft__dff_1",    (("Q", "IQ"),), ("CLK", "D"), ("Q",), 1, "sequential", 1, "CORE",
+         storage.dff_1, flop=(("clocked_on", "CLK"), ("next_state", "D"))),
     Cell("huft__tie_1",    (("HI", "1"), ("LO", "0")), (), ("HI", "LO"), 1, "logic", 1, "CORE",
          physical.tie_1),
     Cell("huft__tap_1",    (), (), (), 1, "physical", 1, "CORE WELLTAP", physical.tap_1,

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 from huft import tech
 from huft.cells.frame import routed_cell
+from huft.layout.shapes import LayoutError
 from huft.layout.stack import Contact
 
 TRACK = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
@@ -47,3 +48,10 @@ def cfglat_1(name="huft__cfglat_1"):
                                pins=("D", "GATE", "RESET_B", "Q", "Q_N"),
                                n_width=n_width, p_width=p_width, wide=spacing)
     return layout
+
+
+# ----------------------------------------------------------------------------
+# huft__dff_1
+# ----------------------------------------------------------------------------
+def dff_1(name="huft__dff_1"):
+    raise LayoutError(f"{name}: the layout is not drawn on this branch")
