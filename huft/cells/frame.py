@@ -102,7 +102,7 @@ def stacked_cell(name, n_sequence, p_sequence, contacts=(), pins=(), n_width=N_W
                  p_width=P_WIDTH, **placement):
     """A framed cell holding a stack of fingers, supply columns tied to rails.
 
-    placement passes on the stack's wide, first and part.
+    placement passes on the stack's wide, first, part and remedies.
     """
     stack = Stack(name, n_sequence, p_sequence, n_width, p_width, contacts=contacts,
                   pins=pins, **placement)

@@ -3,8 +3,7 @@
 # ----------------------------------------------------------------------------
 from huft import tech
 from huft.cells.frame import routed_cell
-from huft.layout.shapes import LayoutError
-from huft.layout.stack import Contact
+from huft.layout.stack import REMEDIES, Contact
 
 TRACK = dict(zip(("t1", "t2", "t3", "t4", "t5"), tech.CHANNEL_TRACKS))
 TOP = tech.CONTACT_BAND[1]             # highest gate contact, 2.47 um
@@ -54,4 +53,34 @@ def cfglat_1(name="huft__cfglat_1"):
 # huft__dff_1
 # ----------------------------------------------------------------------------
 def dff_1(name="huft__dff_1"):
-    raise LayoutError(f"{name}: the layout is not drawn on this branch")
+    """Rising-edge D flip-flop, a slave and a master latch of pass gates.
+
+    The slave sits left of the master, mirrored, so that every pass gate
+    column that takes two contacts has ckn on its nfet: both crossed pairs
+    strap ckn, and ckn reaches the channel only near the n row. The master
+    and the slave each take their own copy of ck from ckn (ckm and cks), so
+    no clock net but ckn crosses the cell. The stack keeps every signal
+    column on li1, because a met1 join there blocks the met1 trunks that
+    the clock and storage nets need.
+    """
+    n_sequence = ["Q", "s2", "VGND", "m2", "s2", "|",
+                  "cks", "ckn", "VGND", "s2", "yn2", "ckn", "m2", "cks", "s1", "m1", "VGND",
+                  "D", "dn", "ckn", "m1", "ckm", "yn1", "s1", "VGND", "ckn", "ckm", "|",
+                  "ckn", "CLK", "VGND"]
+    p_sequence = ["Q", "s2", "VPWR", "m2", "s2", "|",
+                  "cks", "ckn", "VPWR", "s2", "yp2", "cks", "m2", "ckn", "s1", "m1", "VPWR",
+                  "D", "dn", "ckm", "m1", "ckn", "yp1", "s1", "VPWR", "ckn", "ckm", "|",
+                  "ckn", "CLK", "VPWR"]
+    n_width = [650] + [420] * 12
+    p_width = [1000] + [420] * 12
+
+    contacts = [Contact("s2", TOP, gate=0), Contact("m2", TRACK["t4"], gate=1),
+                Contact("ckn", TRACK["t4"], gate=2), Contact("s2", TRACK["t2"], gate=3),
+                Contact("m1", TRACK["t2"], gate=6), Contact("D", TRACK["t2"], gate=7),
+                Contact("s1", TOP, gate=10), Contact("ckn", TRACK["t4"], gate=11),
+                Contact("CLK", TRACK["t1"], gate=12)]
+    remedies = tuple(r for r in REMEDIES if r != "met1-join")
+    layout, _, _ = routed_cell(name, n_sequence, p_sequence, contacts,
+                               pins=("CLK", "D", "Q"), n_width=n_width, p_width=p_width,
+                               remedies=remedies)
+    return layout

@@ -209,10 +209,13 @@ class Channel:
         return n & p
 
     def constraint_graph(self, parts):
-        """Edges (upper, lower) between parts whose one-row branches meet in a column."""
+        """Edges (upper, lower) between parts whose one-row branches meet in a
+        column, or whose gate contacts stand one over the other."""
         reach = 2 * HALF["li1"] + CLEAR["li1"]
         edges = set()
         sides = {part.key: self._sides(part) for part in parts}
+        pads = {part.key: [t for t in part.terminals if t.kind == "gate"] for part in parts}
+        passes = {gate.x for gate in self.stack.passes}
         for upper in parts:
             for lower in parts:
                 if upper.net == lower.net:
@@ -222,6 +225,11 @@ class Channel:
                         continue
                     for bottom in sides[lower.key]:
                         if bottom.kind == "n" and abs(top.x - bottom.x) < reach:
+                            edges.add((upper.key, lower.key))
+                # a pass gate's p contact stands over its n contact
+                for top in pads[upper.key]:
+                    for bottom in pads[lower.key]:
+                        if top.x == bottom.x in passes and top.y > bottom.y:
                             edges.add((upper.key, lower.key))
         return edges
 

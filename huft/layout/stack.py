@@ -180,9 +180,15 @@ class Stack:
     """
 
     def __init__(self, cell, n_sequence, p_sequence, n_width, p_width, contacts=(),
-                 wide=(), p_flavour="hvt", pins=(), first=tech.FIRST_COLUMN, part=None):
+                 wide=(), p_flavour="hvt", pins=(), first=tech.FIRST_COLUMN, part=None,
+                 remedies=REMEDIES):
         self.cell = cell
         self.pins = frozenset(pins)
+        unknown = sorted(set(remedies) - set(REMEDIES))
+        if unknown or "wide-pitch" not in remedies:
+            raise LayoutError(f"{cell}: remedies {', '.join(unknown) or 'without wide-pitch'} "
+                              f"can't place gate contacts")
+        self.remedies = frozenset(remedies)
         self.part = part or TransmissionGate()
         self.asked = list(contacts)
         spacing = _spacing(cell, wide)
@@ -374,11 +380,24 @@ class Stack:
                                       f"y = {crossing.y} nm comes within poly.2 of {other}")
 
     def _next_wide(self, request, wide):
+        """A gate to widen for a contact that found no place: its own gate, or
+        where that is wide already, the neighbour whose pad or poly it meets."""
+        full = (tech.WIDE_PITCH // 2,) * 2
+
+        def narrow(index):
+            return tuple(wide.get(index, (0, 0))) < full
+
         if request.gate is not None:
-            return None if request.gate in wide else request.gate
+            if narrow(request.gate):
+                return request.gate
+            row = self.p if request.row == "p" else self.n
+            for index in (request.gate - 1, request.gate + 1):
+                if 0 <= index < len(row.gates) and narrow(index):
+                    return index
+            return None
         for row in (self.n, self.p):
             for index, gate in enumerate(row.gates):
-                if gate[1] == request.net and index not in wide:
+                if gate[1] == request.net and narrow(index):
                     return index
         return None
 
@@ -713,7 +732,7 @@ class Stack:
                 return site("supply-column", x)
 
         # branches jogged around the pad, then branches moved to met1
-        for remedy in ("jog", "met1-join"):
+        for remedy in [r for r in ("jog", "met1-join") if r in self.remedies]:
             for x in lines:
                 if x != self._inside(x):
                     continue
