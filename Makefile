@@ -14,6 +14,10 @@ EXTRACT      = signoff extract signoff/huft.toml
 CHARACTERIZE = $(PY) -m huft.characterize --extracted build/extracted --lef build/lef --out build/lib
 VERILOG      = $(PY) -m huft.views.verilog --lib build/lib/huft__tt_025C_1v80.lib --out build/verilog
 SELECT_PATH  = $(PY) -m huft.characterize.path --lib build/lib --extracted build/extracted
+CLOCK_CAP    = mkdir -p build && signoff sim signoff/huft.toml clk_cap --corner tt \
+                  > build/clk_cap_tt.txt || { cat build/clk_cap_tt.txt; exit 1; }; \
+               $(PY) -m huft.characterize.clockcap --figures build/clk_cap_tt.txt \
+                  --lib build/lib/huft__tt_025C_1v80.lib
 ACCESS       = $(PY) -m huft.views.access build/lef/huft__*.lef
 RULES        = $(PY) -m huft.rules build/gds/huft__*.gds
 PLATFORM     = $(PY) -m huft.flow.platform --out build/platform/huft12t
@@ -41,7 +45,7 @@ KEPT         = $(PY) -m huft.flow.kept --netlist build/blocks/rowmix/rowmix.v \
                   --def $(ROWMIX_FINAL)/6_final.def --block rowmix
 TAPS         = $(PY) -m huft.flow.taps --def $(ROWMIX_FINAL)/6_final.def --gds build/gds
 
-.PHONY: all build gds lef extract lib verilog path views access rules platform rowmix \
+.PHONY: all build gds lef extract lib verilog path clockcap views access rules platform rowmix \
         test check clean
 
 all: views rowmix
@@ -81,6 +85,10 @@ verilog: lib
 # select arcs against a slice-like path, which signoff's arcs can't drive
 path: lib
 	$(SELECT_PATH)
+
+# dff_1's CLK capacitance in the tt Liberty against the clk_cap bench
+clockcap: lib
+	@$(CLOCK_CAP)
 
 # committed views, refreshed from the build
 views: verilog
@@ -127,6 +135,7 @@ check:
 	@$(call timed,characterize,$(CHARACTERIZE))
 	@$(call timed,verilog,$(VERILOG))
 	@$(call timed,path,$(SELECT_PATH))
+	@$(call timed,clockcap,$(CLOCK_CAP))
 	@$(call timed,access,$(ACCESS))
 	@$(call timed,rules,$(RULES))
 	@$(call timed,platform,$(PLATFORM) && $(ROWMIX_NET))
