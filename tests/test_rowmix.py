@@ -130,11 +130,65 @@ def test_netlist_is_the_same_on_every_run(block):
 
 
 # ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+def on_clock(block):
+    return sorted((i.cell.name, i.name, pin) for i in block.instances
+                  for pin, net in i.pins.items() if net == rowmix.CLOCK)
+
+
+def test_every_flop_is_clocked_from_the_clock_port_alone(block):
+    flops = sorted((i.cell.name, i.name, "CLK") for i in block.instances
+                   if i.cell.name == "huft__dff_1")
+    assert len(flops) >= 4
+    assert on_clock(block) == flops
+    assert block.inputs[0] == rowmix.CLOCK
+    assert f"  input {rowmix.CLOCK};" in block.verilog()
+
+
+def test_flop_data_inputs_stay_in_the_network(block):
+    found = drivers(block)
+    for flop in (i for i in block.instances if i.cell.name == "huft__dff_1"):
+        assert found[flop.pins["D"]][0] != "port", flop.name
+
+
+def test_clock_pin_is_read_from_the_flop_entry_not_its_name():
+    dff = BY_NAME["huft__dff_1"]
+    falling = replace(dff, name="huft__probe", inputs=("CP", "D"),
+                      flop=(("clocked_on", "!CP"), ("next_state", "D")))
+    decoy = replace(BY_NAME["huft__inv_1"], name="huft__decoy", inputs=("CLK",),
+                    functions=(("Y", "!CLK"),))
+    block = rowmix.Rowmix(CELLS + [falling, decoy])
+    pins = {(cell, pin) for cell, _, pin in on_clock(block)}
+    assert pins == {("huft__dff_1", "CLK"), ("huft__probe", "CP")}
+
+
+def test_clock_of_more_than_one_pin_is_refused():
+    gated = replace(BY_NAME["huft__dff_1"], name="huft__probe", inputs=("CLK", "D", "EN"),
+                    flop=(("clocked_on", "CLK & EN"), ("next_state", "D")))
+    with pytest.raises(rowmix.BlockError, match="huft__probe: rowmix can't clock 'CLK & EN'"):
+        rowmix.Rowmix(CELLS + [gated])
+
+
+def test_clock_pin_that_is_not_an_input_is_refused():
+    wrong = replace(BY_NAME["huft__dff_1"], name="huft__probe",
+                    flop=(("clocked_on", "CK"), ("next_state", "D")))
+    with pytest.raises(rowmix.BlockError, match="huft__probe: rowmix can't clock 'CK'"):
+        rowmix.Rowmix(CELLS + [wrong])
+
+
+# ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
 def test_catalogue_without_an_antenna_cell_is_refused():
     cells = [c for c in CELLS if c.lef_class != "CORE ANTENNACELL"]
     with pytest.raises(rowmix.BlockError, match="needs an antenna cell"):
+        rowmix.Rowmix(cells)
+
+
+def test_catalogue_without_a_flop_is_refused():
+    cells = [c for c in CELLS if not c.flop]
+    with pytest.raises(rowmix.BlockError, match="needs a flop"):
         rowmix.Rowmix(cells)
 
 
