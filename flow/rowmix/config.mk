@@ -33,3 +33,10 @@ export DONT_BUFFER_PORTS      = 1
 export GPL_TIMING_DRIVEN      = 0
 
 export OR_SEED = 5
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# the flops are released for clock-tree synthesis and kept again after it
+export PRE_CTS_TCL  = $(HUFT_ROOT)/flow/rowmix/clock.tcl
+export POST_CTS_TCL = $(HUFT_ROOT)/flow/rowmix/keep.tcl

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
-# constraint.sdc  rowmix timing, a virtual clock for its port paths
+# constraint.sdc  rowmix timing, one clock on the port clk
 # ----------------------------------------------------------------------------
-create_clock -name vclk -period 10
-set_input_delay  2 -clock vclk [all_inputs]
-set_output_delay 2 -clock vclk [all_outputs]
+create_clock -name clk -period 10 [get_ports clk]
+set_input_delay  2 -clock clk [all_inputs -no_clocks]
+set_output_delay 2 -clock clk [all_outputs]
