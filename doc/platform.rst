@@ -60,7 +60,8 @@ each. The hand-written parts are in flow/platform.
    * - Buffer
      - ``huft__buf_4`` as MIN_BUF_CELL_AND_PORTS and CTS_BUF_LIST
      - repair_design and clock_tree_synthesis stop without a buffer
-       (RSZ-0022, RSZ-0110)
+       (RSZ-0022, RSZ-0110). It is the only single-output buffer of the
+       library, so hold repair inserts it too.
    * - Antenna repair
      - ``huft__diode_2`` alone after global routing, the flow's own repair
        after detailed routing
@@ -149,7 +150,9 @@ catalogue, with a fixed seed. The content is given in the table below.
        smallest input gate of the library, 0.126 um2) at the right end of
        that row; its other inputs are driven like any other instance's
    * - Clock
-     - none yet; the SDC times the port paths against a virtual clock
+     - the input ``clk`` drives the clock pin of every flop, taken from the
+       ``clocked_on`` entry of the catalogue, and nothing else. Data inputs
+       are driven like any other instance's.
 
 The long net is driven from a port, so no driver diffusion raises its
 antenna limit. Routed on met1 alone, its side area over the gate would be
@@ -187,6 +190,42 @@ given in the table below.
    * - Seed
      - OR_SEED = 5
 
+The timing constraints are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Constraint
+     - Value
+   * - Clock
+     - ``clk`` on the port ``clk``, period 10 ns
+   * - Input delay
+     - 2 ns against ``clk`` at every input other than ``clk``
+   * - Output delay
+     - 2 ns against ``clk`` at every output
+
+4.1 Clock tree
+--------------
+
+Clock-tree synthesis runs as the flow scripts call it, with sink clustering
+and clock net repair, and builds an H-tree of ``huft__buf_4`` from ``clk``
+to the flops. CTS-0050 and CTS-0051 in the log name the root and sink
+buffer. The root buffer is named ``clkbuf_0_clk`` and the buffers below it
+``clkbuf_*`` (as ``clkbuf_1_0__f_clk``). The depth of the tree follows from
+how far apart the sinks lie, as CTS-0023 to CTS-0035 in the log show, and
+the platform sets none of CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER and
+CTS_BUF_DISTANCE. Hold buffers, which the timing repair after clock-tree
+synthesis or after global routing may insert, are named ``holdN`` and are
+``huft__buf_4`` as well.
+
+clock_tree_synthesis moves every clock pin onto a net of the tree, and ODB
+refuses to disconnect a pin of a dont_touch instance. flow/rowmix/clock.tcl
+therefore releases the flops before the step (PRE_CTS_TCL), and keep.tcl
+marks every instance, the tree buffers included, again after it
+(POST_CTS_TCL). The timing repair of the same step could resize or clone a
+flop in between, which ``huft.flow.kept`` would report.
+
 5. Checks of the block
 ======================
 
@@ -208,7 +247,9 @@ used as now drawn.
        point, finds no pin, or its log can't be read
    * - ``huft.flow.kept``
      - a netlist instance is removed or changes master, or the flow adds a
-       cell other than a tap, a fill or an antenna diode
+       cell other than a tap, a fill, an antenna diode or a ``huft__buf_4``
+       that clock-tree synthesis (``clkbuf_*``) or hold repair (``holdN``)
+       has named, or gives one of those names to another master
    * - ``huft.flow.taps``
      - Section 3
 
