@@ -12,7 +12,7 @@ from huft import tech
 from huft.cells.catalogue import CELLS
 from huft.cells.frame import stacked_cell
 from huft.layout.channel import (JUNCTION_REACH, PAD_ACROSS, PAD_ALONG, STATIC, TRACKS,
-                                 Channel, Net, Option, Terminal, stack_nets)
+                                 Channel, Net, Option, Part, Terminal, stack_nets)
 from huft.layout.shapes import CellLayout, LayoutError
 from huft.layout.stack import Contact, Stack
 from huft.layout.wire import Path as Wire
@@ -56,6 +56,32 @@ def test_constraint_graph_orders_a_top_column_over_a_bottom_one():
                                       Net("B", (Terminal("p", 260), Terminal("pin")))])
     parts = next(channel._plans())[0]
     assert channel.constraint_graph(parts) == {("B", "A")}
+
+
+def test_pass_gate_contacts_order_their_nets():
+    # the p contact of each pass gate stands over its n contact, so swapped
+    # selects on two pass gates make a cycle that a dogleg must break
+    n = ["A", "S", "X", "G", "VGND", "G", "Y", "T", "B"]
+    p = ["A", "T", "X", "G", "VPWR", "G", "Y", "S", "B"]
+    layout, stack = probe(n, p)
+    channel = Channel(layout, stack, stack_nets(stack))
+    parts = [Part(net.name, list(net.terminals)) for net in channel.nets
+             if net.name in ("S", "T")]
+    assert channel.constraint_graph(parts) == {("T", "S"), ("S", "T")}
+    channel.route()
+    assert any("." in key for key in channel.placed if key[0] in "ST")
+
+
+def test_contacts_one_over_another_off_a_pass_gate_order_nothing():
+    # an nfet and a pfet of other diffusion nets share a gate line, each gate
+    # with its own contact
+    contacts = [Contact("S", tech.CHANNEL_TRACKS[0], row="n"),
+                Contact("T", tech.CHANNEL_TRACKS[3], row="p")]
+    layout, stack = probe(["VGND", "S", "X"], ["VPWR", "T", "X"], contacts, pins=("S", "T"))
+    assert stack.passes == []
+    channel = Channel(layout, stack, stack_nets(stack, ("S", "T")))
+    parts = [Part(net.name, list(net.terminals)) for net in channel.nets]
+    assert channel.constraint_graph(parts) == set()
 
 
 # ----------------------------------------------------------------------------

@@ -128,6 +128,39 @@ def test_branch_at_the_cell_side_moves_to_met1():
     assert stack.width == 6 * tech.SITE_WIDTH
 
 
+@pytest.mark.parametrize("remedies", [("gate-line", "supply-column", "jog", "wide-pitch"),
+                                      ("gate-line", "supply-column", "jog", "met1-join",
+                                       "wide-pitch")])
+def test_cell_without_met1_joins_widens_instead(remedies):
+    sequence = ["n1", "A", "VGND", "n1", "X", "n1", "VGND", "n1", "X", "n1", "VGND"]
+    stack = Stack("huft__probe", *both_rows(sequence), 650, 1000, remedies=remedies,
+                  contacts=[Contact("A", CHANNEL_Y), Contact("n1", tech.CHANNEL_TRACKS[1])])
+    if "met1-join" in remedies:
+        assert stack.met1 == {"n1"}
+    else:
+        assert (stack.sites["A"].remedy, stack.met1) == ("wide-pitch", set())
+        assert stack.width > 6 * tech.SITE_WIDTH
+
+
+@pytest.mark.parametrize("remedies, named", [(("gate-line", "jog"), "without wide-pitch"),
+                                             (("gate-line", "wide-pitch", "via"), "via")])
+def test_remedies_that_cannot_place_every_contact_are_an_error(remedies, named):
+    with pytest.raises(LayoutError, match=rf"huft__probe: remedies {named}"):
+        Stack("huft__probe", *both_rows(["VGND", "A", "VGND"]), 650, 1000, remedies=remedies)
+
+
+@pytest.mark.parametrize("own, widened", [((250, 250), 0), ((340, 210), 0), ((340, 340), 1)])
+def test_wide_gate_widens_its_neighbour_next(own, widened):
+    # a gate at the series or a one-sided pitch widens first; one with the
+    # wide pitch on both sides hands the widening to the gate whose pad it meets
+    n = ["A", "S", "X", "VGND", "B"]
+    p = ["A", "T", "X", "VPWR", "B"]
+    stack = Stack("huft__probe", n, p, 650, 1000, wide={0: (340, 340)})
+    request = Contact("S", tech.CHANNEL_TRACKS[0], row="n", gate=0)
+    assert stack._next_wide(request, {0: own}) == widened
+    assert stack._next_wide(request, {0: (340, 340), 1: (340, 340)}) is None
+
+
 def test_column_in_one_row_leaves_the_channel_above_its_track_free():
     # A0 and A1 reach from the n row to the first track only, so the contact
     # beside A0 stays on its gate at the 0.42 pitch once X moves to met1
