@@ -74,11 +74,13 @@ def dff_1(name="huft__dff_1"):
     n_width = [650] + [420] * 12
     p_width = [1000] + [420] * 12
 
-    contacts = [Contact("s2", TOP, gate=0), Contact("m2", TRACK["t4"], gate=1),
-                Contact("ckn", TRACK["t4"], gate=2), Contact("s2", TRACK["t2"], gate=3),
-                Contact("m1", TRACK["t2"], gate=6), Contact("D", TRACK["t2"], gate=7),
-                Contact("s1", TOP, gate=10), Contact("ckn", TRACK["t4"], gate=11),
-                Contact("CLK", TRACK["t1"], gate=12)]
+    # of the heights that route, a CLK contact at 2.21 gives the least CLK
+    # capacitance after extraction
+    contacts = [Contact("s2", TOP, gate=0), Contact("m2", TRACK["t2"], gate=1),
+                Contact("ckn", TRACK["t3"], gate=2), Contact("s2", TRACK["t2"], gate=3),
+                Contact("m1", TRACK["t2"], gate=6), Contact("D", TRACK["t4"], gate=7),
+                Contact("s1", TRACK["t3"], gate=10), Contact("ckn", TRACK["t1"], gate=11),
+                Contact("CLK", TRACK["t4"], gate=12)]
     remedies = tuple(r for r in REMEDIES if r != "met1-join")
     layout, _, _ = routed_cell(name, n_sequence, p_sequence, contacts,
                                pins=("CLK", "D", "Q"), n_width=n_width, p_width=p_width,
