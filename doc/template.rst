@@ -200,6 +200,14 @@ of the choices below that fits. The first four cost no width.
      - on the gate, after the gate takes the 0.68 pitch and the stack is
        placed again
 
+Where a contact finds no place on a gate that has the 0.68 pitch already,
+the neighbouring gate whose pad or poly it meets takes the wide pitch
+instead. A gate at the 0.50 series pitch (Section 5) or with the wide
+distance on one side only still counts as narrow and widens itself first. A
+cell may leave out any choice but the wide pitch. ``huft__dff_1`` leaves out
+the met1 join, because a signal column joined on met1 blocks every met1 trunk
+that crosses it.
+
 The plan also lists a gate contact in a column of its own. It is not built,
 because an own column costs at least one gate pitch of 0.42 where the wide
 pitch costs 0.26.
@@ -458,6 +466,40 @@ m on met1, so m keeps a li1 branch 0.34 from both gates, and D, a pin,
 stands 0.34 from the pass gate. The NAND's output lies on both sides of its
 m gate, so s reaches its trunk on met1. x, yn and yp take no contact.
 
+A pass gate's p contact lies over its n contact in one column, so the
+router keeps the trunk of the p contact's net above that of the n contact's
+net. Two pass gates whose selects stand the other way round make a cycle,
+which a dogleg breaks as for columns.
+
+``huft__dff_1`` is one stack of three diffusions, listed in the table below
+from left to right. The slave latch lies left of the master and mirrored, so
+that the nfet of every pass gate column with two contacts takes ckn. Both
+crossed pairs then strap ckn, ckn reaches the channel near the n row only,
+and the clock nets make no cycle. ckn drives one inverter for each latch
+(ckm for the master, cks for the slave), so that no net but ckn crosses the
+cell, and CLK still sees one minimum inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Diffusion
+     - Devices
+   * - Q, s2, supply, m2, s2
+     - the Q inverter and the slave inverter
+   * - cks, ckn, supply, s2, yn2, ckn, m2, cks, s1, m1, supply, D, dn, ckn,
+       m1, ckm, yn1, s1, supply, ckn, ckm
+     - the cks inverter, the slave's clocked inverter and pass gate, the
+       master inverter, the D inverter, the master's pass gate and clocked
+       inverter, and the ckm inverter
+   * - ckn, CLK, supply
+     - the CLK inverter
+
+Every signal column keeps its li1 branch, so nine of the thirteen gates take
+the 0.68 pitch: the four gates of the two crossed pairs, and every other gate
+with a contact beside a branch but the slave inverter's, which jogs.
+CLK's contact lies on 2.21 at the supply column's x.
+
 9. Abutment
 ===========
 
@@ -525,6 +567,12 @@ cell of equal width has 1.5 times its area.
      - ``sky130_fd_sc_hd__dlrbp_1``
      - 17
      - 1.32
+   * - ``huft__dff_1``
+     - 21
+     - 9.66
+     - ``sky130_fd_sc_hd__dfxtp_1``
+     - 16
+     - 1.97
    * - ``huft__tie_1``
      - 3
      - 1.38
@@ -577,6 +625,15 @@ Four columns add the rest. m stands 0.34 from the pass gate and from the
 clocked inverter's gn gate (0.26 more), D stands 0.34 from the pass gate
 (0.13 more), and the two supply columns shared by a 0.42 and a 0.65 finger
 take the 0.475 pitch (0.055 each). The content ends at 6.78.
+
+``huft__dff_1`` misses both its bound of 16 sites, the width of
+``sky130_fd_sc_hd__dfxtp_1``, and its aim of 13. Its thirteen gates with two
+breaks would end at 7.02 at the 0.42 pitch. Nine gates take the 0.68 pitch
+(Section 8), which brings the content to 9.36, 0.16 past 20 sites. A
+20-site stack that widened only the side of each gate facing a branch found
+no route, and neither did trials of other contact heights with that
+widening, each stopped at a smaller search count than the router's.
+signoff/pending holds both goals open with these figures.
 
 The decap cells use the logic gate length of 0.15 and as many fingers as fit
 at the 0.42 pitch (three in ``huft__decap_4`` and seven in
