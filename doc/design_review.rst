@@ -90,15 +90,17 @@ the drawn checks of every listed cell.
      - The kit's order (inputs, VGND, VNB, VPB, VPWR, outputs) in every
        schematic and LEF. Benches read the order from each netlist.
      - ``test_inverter_abstract_has_kit_port_order_and_antenna``; lvs and
-       lef in the CI run; benches under the ``plan:study:`` rows
+       lef in the CI run; ``test_deck_follows_each_subckt_port_order``
+       for the ``clk_cap`` bench; other benches under the ``plan:study:``
+       rows
    * - R7
      - One-hot multiplexers fail ``logic`` with two selects set, select
        moves need handover steps, and two selects set draw 67 to 353 uA.
      - blocks the release
      - One-hot legal states, x outside them in Verilog, handover vectors,
        RESET_B on cfglat_1 and the tile wiring rule.
-     - ``plan:cell:huft__ohmux4_1``, ``plan:cell:huft__ohmux6_1``,
-       ``plan:cell:huft__cfglat_1``
+     - ``plan:cell:huft__ohmux4_1``, ``plan:cell:huft__ohmux6_1``; the
+       reset of cfglat_1 by the ``cfglat_reset`` spec rows in the CI run
    * - R8
      - The read-path study with ideal sources favours the transmission-gate
        multiplexer.
@@ -117,7 +119,10 @@ the drawn checks of every listed cell.
      - breaks use case 2
      - Extracted against extracted in one run, and against the kit's
        Liberty; the plain figure is reported beside them.
-     - ``plan:study:clock-load``
+     - the ``clk_cap`` bench with the spec rows ``dff_1_clk_cap_ratio``
+       (every corner) and ``dff_1_clk_cap`` (tt, 1.877 fF), judged in the
+       CI run; the plain figure and dffe_1 wait in
+       ``plan:study:clock-load``
    * - R11
      - With 18 row cells an ordinary run judges 500 of 666 junctions.
      - note
