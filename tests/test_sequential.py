@@ -330,14 +330,16 @@ def test_plans_cover_every_arc_and_table():
     runs = sequential.plan(CFGLAT, TT, NETLIST)
     groups = [r.group for r in runs]
     assert groups == ["D_Q", "D_Q_N", "GATE_Q", "GATE_Q_N", "RESET_B_Q", "RESET_B_Q_N",
-                      "setup_D", "hold_D", "recovery_RESET_B", "removal_RESET_B",
-                      "pulse_GATE", "pulse_RESET_B", "leakage"]
+                      "setup_D_rise", "setup_D_fall", "hold_D_rise", "hold_D_fall",
+                      "recovery_RESET_B_rise", "removal_RESET_B_rise", "pulse_GATE_rise",
+                      "pulse_RESET_B_fall", "leakage"]
     gate = runs[2]
     timed = [m for m in gate.moves if m.loaded]
     assert len(timed) == 2 * 49
     quiet = [m for m in gate.moves if not m.loaded]
     assert len(quiet) == 8 * 7 and {m.slew for m in quiet} == set(range(7))
-    assert all(sequential.task(r) is sequential.constraint_run for r in runs[6:12])
+    assert all(sequential.task(r) is sequential.constraint_run for r in runs[6:14])
+    assert [len(r.tables) for r in runs[6:14]] == [1] * 8
 
 
 # ----------------------------------------------------------------------------
@@ -382,7 +384,7 @@ class FakeSession:
 
 
 def setup_search(fake):
-    run = next(r for r in sequential.plan(CFGLAT, TT, NETLIST) if r.group == "setup_D")
+    run = next(r for r in sequential.plan(CFGLAT, TT, NETLIST) if r.group == "setup_D_rise")
     searcher = sequential.ConstraintSearch(run, fake, ("setup", "D", True))
     (race,) = [r for r in run.logic.races("setup", "D") if r.rising]
     return searcher, race
@@ -510,18 +512,28 @@ def test_leakage_of_a_held_state():
 # ----------------------------------------------------------------------------
 # Liberty of a latch
 # ----------------------------------------------------------------------------
-def latch_figures():
+def stored_figures(model, inputs):
+    """Figures of every arc, pin, constraint and state of a latch or flip-flop, energy aside."""
     figures = tables.Figures()
-    for arc in logic().arcs():
+    for arc in model.arcs():
         for case in arc.cases:
             for i in range(7):
                 for j in range(7):
                     value = 0.2 + 0.01 * i + (0.05 if case.output_rising else 0.0)
                     figures.timing[(case.pin, case.output, case.before, i, j)] = \
                         (value, 0.1 + 0.1 * j, 0.01)
-    for pin in CFGLAT.inputs:
+    for pin in inputs:
         for rising in (True, False):
-            figures.charge[(pin, rising, (("D", 0),))] = 1.5 if rising else 1.2
+            figures.charge[(pin, rising, ((inputs[0], 0),))] = 1.5 if rising else 1.2
+    for table in model.constraints():
+        shape = (3,) if table[0] == "pulse" else (3, 3)
+        figures.constraint[table] = np.full(shape, 0.05)
+    figures.leakage = {s: 0.01 for s in model.states()}
+    return figures
+
+
+def latch_figures():
+    figures = stored_figures(logic(), CFGLAT.inputs)
     # the greater of two states wins in either order: D=0 on rise, D=1 on fall
     for rising in (True, False):
         for i in range(7):
@@ -530,10 +542,6 @@ def latch_figures():
                     before = (("D", d), ("GATE", 0), ("RESET_B", reset), ("IQ", 0))
                     figures.energy[("GATE", rising, before, i)] = \
                         scale * (rise if rising else fall)
-    for table in logic().constraints():
-        shape = (3,) if table[0] == "pulse" else (3, 3)
-        figures.constraint[table] = np.full(shape, 0.05)
-    figures.leakage = {s: 0.01 for s in logic().states()}
     return figures
 
 

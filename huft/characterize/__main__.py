@@ -19,14 +19,15 @@ def tasks_for(cells, corner_list, netlists, work):
         for cell in cells:
             if not cell.inputs:
                 continue
-            if cell.latch:
+            if sequential.stores(cell):
                 for run in sequential.plan(cell, corner, netlists[cell.name]):
                     tasks.append((sequential.task(run), (run, work)))
                 continue
             for run in bench.plan(cell, corner, netlists[cell.name],
                                   netlists.get(bench.DRIVER)):
                 tasks.append((runner.timing_run, (run, work)))
-        entries = bench.leakage_entries([c for c in cells if not c.latch], netlists)
+        entries = bench.leakage_entries([c for c in cells if not sequential.stores(c)],
+                                        netlists)
         if entries:
             tasks.append((runner.leakage_run, (entries, corner, netlists, work)))
     return tasks
@@ -50,6 +51,16 @@ def merge(outcomes):
     return figures
 
 
+def chosen(names):
+    """The catalogue's cells, or those named, in catalogue order."""
+    if not names:
+        return list(CELLS)
+    unknown = sorted(set(names) - {cell.name for cell in CELLS})
+    if unknown:
+        raise tables.CharacterizeError(f"{', '.join(unknown)}: no such cell in the catalogue")
+    return [cell for cell in CELLS if cell.name in names]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise HUFT cells with ngspice")
     parser.add_argument("--extracted", default="build/extracted")
@@ -58,27 +69,33 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="characterise only these cells (default: every cell)")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
+        cells = chosen(args.cells)
         corner_list = corners.read(args.limits)
         netlists = {}
-        for cell in CELLS:
+        for cell in cells:
             path = Path(args.extracted) / f"{cell.name}.spice"
             if not path.exists():
                 raise tables.CharacterizeError(f"{cell.name}: {path} does not exist")
             netlists[cell.name] = path.resolve()
+        driver = Path(args.extracted) / f"{bench.DRIVER}.spice"
+        if bench.DRIVER not in netlists and driver.exists():
+            netlists[bench.DRIVER] = driver.resolve()
         areas = {cell.name: liberty.area_um2(Path(args.lef) / f"{cell.name}.lef", cell.name)
-                 for cell in CELLS}
-        tasks = tasks_for(CELLS, corner_list, netlists, Path(args.work).resolve())
+                 for cell in cells}
+        tasks = tasks_for(cells, corner_list, netlists, Path(args.work).resolve())
         outcomes = runner.run_all(tasks, args.jobs)
         figures = merge(outcomes)
         texts = {}
         for corner in corner_list:
             views = [liberty.cell_view(cell, figures.get((corner.name, cell.name),
                                                          tables.Figures()), areas[cell.name])
-                     for cell in CELLS]
+                     for cell in cells]
             texts[corner] = liberty.render(corner, views)
     except (tables.CharacterizeError, corners.CornerError, access.LefError,
             FileNotFoundError) as error:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# latch.py  States, arcs and constraint races of a latch
+# latch.py  States, arcs and constraint races of latches and flip-flops
 # ----------------------------------------------------------------------------
 import collections
 import itertools
@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from huft.characterize.logic import Expression, FunctionError, known_names
 
 STATE, STATE_N = "IQ", "IQ_N"
-KEYS = ("enable", "data_in", "clear", "preset")
 
 
 @dataclass(frozen=True)
@@ -55,7 +54,7 @@ class Arc:
 
 @dataclass(frozen=True)
 class Race:
-    """Two input events whose order decides what the latch ends with."""
+    """Two input events whose order decides what the cell ends with."""
     kind:     str           # setup, hold, recovery, removal or pulse
     pin:      str           # the constrained pin
     related:  str
@@ -74,63 +73,64 @@ class Race:
         return ()
 
 
-class LatchLogic:
-    def __init__(self, name, inputs, functions, latch):
+class SequentialLogic:
+    """Arcs and races of a cell that stores one level.
+
+    A subclass states how the level is stored (step), which input sequences
+    set it (loads) and which states the inputs can reach (states).
+    """
+    NOUN   = ""
+    KEYS   = ()
+    NEEDED = ()
+    CLOCK  = ""
+    DATA   = ""
+
+    def __init__(self, name, inputs, functions, given):
         self.name = name
         self.inputs = tuple(inputs)
         self.functions = {output: Expression(text) for output, text in functions}
-        given = dict(latch)
-        unknown = sorted(set(given) - set(KEYS))
+        given = dict(given)
+        unknown = sorted(set(given) - set(self.KEYS))
         if unknown:
-            raise FunctionError(f"{name}: the latch has {', '.join(unknown)}, "
-                                f"which is no latch attribute")
-        for key in ("enable", "data_in"):
+            raise FunctionError(f"{name}: the {self.NOUN} has {', '.join(unknown)}, "
+                                f"which is no {self.NOUN} attribute")
+        for key in self.NEEDED:
             if key not in given:
-                raise FunctionError(f"{name}: the latch has no {key}")
+                raise FunctionError(f"{name}: the {self.NOUN} has no {key}")
         self.texts = given
         self.controls = {key: Expression(text) for key, text in given.items()}
         known = set(self.inputs)
         for key, expression in self.controls.items():
-            known_names(expression, known, f"{name}: the latch's {key} names")
+            known_names(expression, known, f"{name}: the {self.NOUN}'s {key} names")
         for output, expression in self.functions.items():
             known_names(expression, known | {STATE, STATE_N},
                         f"{name}: function of {output} names", "input or state")
-        self.clock = self._single("enable")
-        opened = self.controls["enable"]({**dict.fromkeys(self.inputs, 0), self.clock: 1})
-        self.opening_rise = bool(opened)
+        self.clock = self._single(self.CLOCK)
+        high = self.controls[self.CLOCK]({**dict.fromkeys(self.inputs, 0), self.clock: 1})
+        self.clock_rise = bool(high)
         self.asynchronous = [self._single(key) for key in ("clear", "preset")
                              if key in self.controls]
-        self.data = list(self.controls["data_in"].names)
+        self.data = list(self.controls[self.DATA].names)
 
     def _single(self, key):
         names = self.controls[key].names
         if len(names) != 1:
-            raise FunctionError(f"{self.name}: the latch's {key} must name one pin, "
+            raise FunctionError(f"{self.name}: the {self.NOUN}'s {key} must name one pin, "
                                 f"not {len(names)}")
         return names[0]
+
+    @property
+    def check_level(self):
+        """The clock's level before the edge that setup and hold are taken against."""
+        raise NotImplementedError
+
+    @property
+    def check_rise(self):
+        return self.check_level == 0
 
     # ------------------------------------------------------------------------
     # Levels
     # ------------------------------------------------------------------------
-    def _active(self, key, levels):
-        return key in self.controls and self.controls[key](levels) == 1
-
-    def settle(self, levels, stored):
-        """Stored level after the inputs have stood at levels."""
-        clear, preset = self._active("clear", levels), self._active("preset", levels)
-        if clear and preset:
-            return None
-        if clear:
-            return 0
-        if preset:
-            return 1
-        if self._active("enable", levels):
-            return self.controls["data_in"](levels)
-        return stored
-
-    def determined(self, levels):
-        return self.settle(levels, 0) == self.settle(levels, 1) is not None
-
     def shown(self, levels, stored):
         values = {**levels, STATE: stored, STATE_N: 1 - stored}
         return {output: function(values) for output, function in self.functions.items()}
@@ -139,21 +139,10 @@ class LatchLogic:
         return [tuple(zip(self.inputs, levels))
                 for levels in itertools.product((0, 1), repeat=len(self.inputs))]
 
-    def states(self):
-        """Every state, in counting order; a holding vector gives one for each stored level."""
-        found = []
-        for vector in self.vectors():
-            levels = dict(vector)
-            if self.determined(levels):
-                found.append(State(vector, self.settle(levels, 0)))
-            elif self.settle(levels, 0) is not None:
-                found += [State(vector, 0), State(vector, 1)]
-        return found
-
-    def step(self, state, pins):
+    def flipped(self, state, pins):
+        """Input levels after pins turn over, as a dict and as a vector in input order."""
         levels = {**state.levels, **{p: 1 - state.levels[p] for p in pins}}
-        stored = self.settle(levels, state.stored)
-        return State(tuple((p, levels[p]) for p in self.inputs), stored)
+        return levels, tuple((p, levels[p]) for p in self.inputs)
 
     def when(self, state):
         words = [pin if level else f"!{pin}" for pin, level in state.vector]
@@ -161,31 +150,39 @@ class LatchLogic:
             words.append(output if level else f"!{output}")
         return "&".join(words)
 
+    def states(self):
+        raise NotImplementedError
+
+    def step(self, state, pins):
+        raise NotImplementedError
+
+    def loads(self, stored):
+        """[(input sequence, state at its end)] of the sequences that set a stored level."""
+        raise NotImplementedError
+
     # ------------------------------------------------------------------------
     # Ways into a state
     # ------------------------------------------------------------------------
     def way(self, state):
-        """The shortest input sequence into a state from a vector that sets its stored level.
+        """The shortest input sequence into a state from a sequence that sets its stored level.
 
         The stored level stays put on the way, so no output moves before the timed edge.
         """
-        if self.determined(state.levels):
-            return (state.vector,)
-        starts = [s for s in self.states() if self.determined(s.levels)
-                  and s.stored == state.stored]
-        paths = {s: (s.vector,) for s in starts}
-        queue = collections.deque(starts)
-        while queue:
+        paths = {}
+        for path, start in self.loads(state.stored):
+            paths.setdefault(start, path)
+        queue = collections.deque(paths)
+        while queue and state not in paths:
             here = queue.popleft()
             for pin in self.inputs:
                 there = self.step(here, (pin,))
                 if there.stored != state.stored or there in paths:
                     continue
                 paths[there] = paths[here] + (there.vector,)
-                if there == state:
-                    return paths[there]
                 queue.append(there)
-        raise FunctionError(f"{self.name}: no input sequence reaches {state.side}")
+        if state not in paths:
+            raise FunctionError(f"{self.name}: no input sequence reaches {state.side}")
+        return paths[state]
 
     # ------------------------------------------------------------------------
     # Arcs
@@ -209,7 +206,8 @@ class LatchLogic:
         for key, forced in (("clear", 0), ("preset", 1)):
             if key in self.controls and self.controls[key].names == [pin]:
                 return self.controls[key]({pin: 1}), forced
-        raise FunctionError(f"{self.name}: {pin} is no clear or preset of the latch")
+        raise FunctionError(f"{self.name}: {pin} is no clear or preset of the "
+                            f"{self.NOUN}")
 
     def arcs(self):
         """Timing groups in output and input order."""
@@ -220,7 +218,7 @@ class LatchLogic:
                 if not cases:
                     continue
                 if pin == self.clock:
-                    kind = "rising_edge" if self.opening_rise else "falling_edge"
+                    kind = "rising_edge" if self.clock_rise else "falling_edge"
                     found.append(Arc(pin, output, kind, "non_unate", cases))
                     continue
                 senses = {("positive_unate" if c.rising == c.output_rising
@@ -259,20 +257,13 @@ class LatchLogic:
         for state in self.states():
             levels = state.levels
             if kind == "pulse":
-                if pin == clock:
-                    active = 1 if self.opening_rise else 0
-                else:
-                    active, _ = self._asserting(pin)
-                if levels[pin] == active:
-                    continue
                 events = ((pin,), (pin,))
                 shown = self._outcome(state, events)
                 if shown is None or all(levels[0] == levels[2] for _, levels in shown):
                     continue
                 found.append(Race(kind, pin, pin, levels[pin] == 0, state, events, shown))
                 continue
-            open_level = 1 if self.opening_rise else 0
-            if levels[clock] != open_level:
+            if levels[clock] != self.check_level:
                 continue
             if kind in ("recovery", "removal"):
                 level, _ = self._asserting(pin)
@@ -301,8 +292,62 @@ class LatchLogic:
             level, _ = self._asserting(pin)
             for kind in ("recovery", "removal"):
                 found.append((kind, pin, level == 0))
-        found.append(("pulse", self.clock, self.opening_rise))
-        for pin in self.asynchronous:
-            level, _ = self._asserting(pin)
-            found.append(("pulse", pin, level == 1))
+        for pin in [self.clock] + self.asynchronous:
+            edges = {race.rising for race in self.races("pulse", pin)}
+            found += [("pulse", pin, rising) for rising in (True, False) if rising in edges]
         return found
+
+
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+class LatchLogic(SequentialLogic):
+    """A latch, open while its enable is active, with an optional clear and preset."""
+    NOUN   = "latch"
+    KEYS   = ("enable", "data_in", "clear", "preset")
+    NEEDED = ("enable", "data_in")
+    CLOCK  = "enable"
+    DATA   = "data_in"
+
+    @property
+    def check_level(self):
+        return 1 if self.clock_rise else 0
+
+    def _active(self, key, levels):
+        return key in self.controls and self.controls[key](levels) == 1
+
+    def settle(self, levels, stored):
+        """Stored level after the inputs have stood at levels."""
+        clear, preset = self._active("clear", levels), self._active("preset", levels)
+        if clear and preset:
+            return None
+        if clear:
+            return 0
+        if preset:
+            return 1
+        if self._active("enable", levels):
+            return self.controls["data_in"](levels)
+        return stored
+
+    def determined(self, levels):
+        return self.settle(levels, 0) == self.settle(levels, 1) is not None
+
+    def states(self):
+        """Every state, in counting order; a holding vector gives one for each stored level."""
+        found = []
+        for vector in self.vectors():
+            levels = dict(vector)
+            if self.determined(levels):
+                found.append(State(vector, self.settle(levels, 0)))
+            elif self.settle(levels, 0) is not None:
+                found += [State(vector, 0), State(vector, 1)]
+        return found
+
+    def step(self, state, pins):
+        levels, vector = self.flipped(state, pins)
+        return State(vector, self.settle(levels, state.stored))
+
+    def loads(self, stored):
+        """Each vector that sets the level by itself."""
+        return [((s.vector,), s) for s in self.states()
+                if self.determined(s.levels) and s.stored == stored]

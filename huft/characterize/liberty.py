@@ -72,8 +72,8 @@ def max_capacitance(transitions, loads, limit=MAX_SLEW_NS):
 
 
 def cell_view(cell, figures, area):
-    if cell.latch:
-        return latch_view(cell, figures, area)
+    if sequential.stores(cell):
+        return sequential_view(cell, figures, area)
     logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
     loads = bench.loads_pf(cell.drive)
     leakage = [(logic.when(dict(state)), _number(value))
@@ -124,11 +124,11 @@ def cell_view(cell, figures, area):
     return {"name": cell.name, "area": _number(area), "leakage": leakage,
             "cell_leakage": _number(mean), "supplies": supplies, "inputs": inputs,
             "outputs": outputs, "antenna": "ANTENNACELL" in cell.lef_class.split(),
-            "latch": None}
+            "storage": None}
 
 
 # ----------------------------------------------------------------------------
-# Latches
+# Latches and flip-flops
 # ----------------------------------------------------------------------------
 def _output_view(cell, output, text, arcs, figures, loads):
     timing, power = [], []
@@ -158,7 +158,7 @@ def _output_view(cell, output, text, arcs, figures, loads):
             "loads": loads, "max_capacitance": _number(largest)}
 
 
-def clock_energy(figures, pin, cell, asynchronous=()):
+def quiet_energy(figures, pin, cell, asynchronous=()):
     """{levels: {rise, fall}}, energy over the slews for each level of the clear and
     preset pins, the greatest over the states that move no output."""
     found = {}
@@ -184,14 +184,14 @@ def clock_energy(figures, pin, cell, asynchronous=()):
     return found
 
 
-def latch_view(cell, figures, area):
+def sequential_view(cell, figures, area):
     logic = sequential.logic_of(cell)
     loads = bench.loads_pf(cell.drive)
     if not figures.leakage:
         raise tables.CharacterizeError(f"{cell.name}: no leakage was measured")
     leakage = [(logic.when(state), _number(value)) for state, value in figures.leakage.items()]
     mean = sum(figures.leakage.values()) / len(figures.leakage)
-    closing = "falling" if logic.opening_rise else "rising"
+    checked = "rising" if logic.check_rise else "falling"
     slews = sequential.CONSTRAINT_SLEWS_NS
 
     checks = {}
@@ -203,41 +203,43 @@ def latch_view(cell, figures, area):
         if kind == "pulse":
             key, template, text = (pin, "min_pulse_width"), "pulse_3", indexed(values, slews)
         else:
-            key, template = (logic.clock, f"{kind}_{closing}"), "constraint_3x3"
+            key, template = (logic.clock, f"{kind}_{checked}"), "constraint_3x3"
             text = indexed(values, slews, slews)
         group = checks.setdefault(pin, {}).setdefault(
             key, {"pin": key[0], "kind": key[1], "template": template})
         group["rise" if rising else "fall"] = text
 
+    arcs = logic.arcs()
     inputs = []
     for pin in cell.inputs:
         rise, fall = tables.pin_capacitance(figures, pin)
         entry = {"name": pin, "rise": _number(rise), "fall": _number(fall),
                  "capacitance": _number(max(rise, fall)), "clock": pin == logic.clock,
                  "checks": list(checks.get(pin, {}).values()), "energy": None}
-        if pin == logic.clock:
+        if pin == logic.clock or not any(arc.pin == pin for arc in arcs):
             # a clear or preset held active changes what the clock drives, so each of
             # their levels takes its own group
-            energy = clock_energy(figures, pin, cell.name, logic.asynchronous)
+            held = logic.asynchronous if pin == logic.clock else ()
+            energy = quiet_energy(figures, pin, cell.name, held)
             entry["energy"] = [
                 {"when": "&".join(a if level else f"!{a}" for a, level in key),
                  **{edge: indexed(row, bench.SLEWS_NS) for edge, row in rows.items()}}
                 for key, rows in energy.items()]
         inputs.append(entry)
 
-    arcs = logic.arcs()
     outputs = [_output_view(cell, output, text, arcs, figures, loads)
                for output, text in cell.functions]
     supplies = [{"name": s, "type": SUPPLIES[s][0], "bias": SUPPLIES[s][1]
                  if SUPPLIES[s][1] in cell.supplies else None} for s in cell.supplies]
-    storage = [(key, logic.texts[key]) for key in sorted(logic.texts)]
+    storage = {"group": "latch" if cell.latch else "ff",
+               "attributes": [(key, logic.texts[key]) for key in sorted(logic.texts)]}
     return {"name": cell.name, "area": _number(area), "leakage": leakage,
             "cell_leakage": _number(mean), "supplies": supplies, "inputs": inputs,
-            "outputs": outputs, "antenna": False, "latch": storage}
+            "outputs": outputs, "antenna": False, "storage": storage}
 
 
 def render(corner, views):
     return TEMPLATES.get_template("library.lib.j2").render(
         library=corner.library, conditions=_conditions(corner), vdd=_number(corner.vdd),
         temp=_number(corner.temp), max_slew=_number(MAX_SLEW_NS), cells=views, table=table,
-        sequential=any(view.get("latch") for view in views))
+        sequential=any(view.get("storage") for view in views))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sequential.py  ngspice runs of a latch at one corner
+# sequential.py  ngspice runs of a latch or flip-flop at one corner
 # ----------------------------------------------------------------------------
 import time as clock
 from dataclasses import dataclass, field
@@ -10,7 +10,9 @@ import numpy as np
 from huft.characterize import bench, search, tables, waves
 from huft.characterize.bench import (CAPACITANCE_SLEW, RAMP_SHARE, RELTOL, SETTLE_NS,
                                      SETTLE_NS_PF, SLEWS_NS, START_NS, STEPS, TEMPLATES)
-from huft.characterize.latch import LatchLogic
+from huft.characterize.flop import FlopLogic
+from huft.characterize.latch import LatchLogic, SequentialLogic
+from huft.characterize.logic import FunctionError
 from huft.characterize.runner import RESIDUE_NW, Outcome
 from huft.characterize.session import Session
 
@@ -38,6 +40,10 @@ class Trial:
     begin:  float
     stop:   float
     step:   float
+
+
+def _edge(rising):
+    return "rise" if rising else "fall"
 
 
 def way_edges(way):
@@ -115,7 +121,7 @@ class Run:
     cell:    str
     corner:  object
     group:   str
-    logic:   LatchLogic
+    logic:   SequentialLogic
     drive:   int
     ports:   tuple
     netlist: str
@@ -134,12 +140,22 @@ class Run:
         return f"{self.cell} at {self.corner.name}, {detail or self.group}"
 
 
+def stores(cell):
+    return bool(cell.latch or cell.flop)
+
+
 def logic_of(cell):
-    return LatchLogic(cell.name, cell.inputs, cell.functions, cell.latch)
+    if cell.latch and cell.flop:
+        raise FunctionError(f"{cell.name}: the catalogue gives both a latch and a flip-flop")
+    if cell.latch:
+        return LatchLogic(cell.name, cell.inputs, cell.functions, cell.latch)
+    if cell.flop:
+        return FlopLogic(cell.name, cell.inputs, cell.functions, cell.flop)
+    raise FunctionError(f"{cell.name}: the catalogue gives neither a latch nor a flip-flop")
 
 
 def plan(cell, corner, netlist):
-    """Table, constraint and leakage runs of one latch at one corner."""
+    """Table, constraint and leakage runs of one latch or flip-flop at one corner."""
     logic = logic_of(cell)
     ports = bench.read_ports(netlist, cell.name)
 
@@ -152,27 +168,28 @@ def plan(cell, corner, netlist):
         moving = list(dict.fromkeys(c.state for c in cases))
         quiet = [s for s in logic.states() if s not in moving
                  and logic.step(s, (pin,)).stored is not None]
-        for index, output in enumerate(logic.functions):
-            run = new(f"{pin}_{output}")
+        # a pin that moves no output carries its own energy table, as the clock does
+        swept = pin == logic.clock or not cases
+        outputs = [o for o in logic.functions if any(c.output == o for c in cases)] or [None]
+        for index, output in enumerate(outputs):
+            run = new(f"{pin}_{output}" if output else pin)
             for state in dict.fromkeys(c.state for c in cases if c.output == output):
                 way = logic.way(state)
                 for i in range(len(SLEWS_NS)):
                     for j in range(len(run.loads)):
                         run.moves.append(Move(pin, state, way, output, i, j))
             if index == 0:
-                slews = range(len(SLEWS_NS)) if pin == logic.clock else (CAPACITANCE_SLEW,)
+                slews = range(len(SLEWS_NS)) if swept else (CAPACITANCE_SLEW,)
                 for state in quiet:
                     for i in slews:
                         run.moves.append(Move(pin, state, logic.way(state), None, i, 0))
             runs.append(run)
 
-    for kind, pin, rising in logic.constraints():
-        group = f"{kind}_{pin}"
-        found = [r for r in runs if r.group == group]
-        run = found[0] if found else new(group)
-        if not found:
-            runs.append(run)
-        run.tables.append((kind, pin, rising))
+    for table in logic.constraints():
+        kind, pin, rising = table
+        run = new(f"{kind}_{pin}_{_edge(rising)}")
+        run.tables.append(table)
+        runs.append(run)
 
     run = new("leakage")
     run.states = logic.states()
@@ -280,10 +297,6 @@ def table_run(run, root):
 # ----------------------------------------------------------------------------
 # Constraints
 # ----------------------------------------------------------------------------
-def _edge(rising):
-    return "rise" if rising else "fall"
-
-
 def event_slews(race, slews):
     """Slews of the two events: the constrained pin's own, else the related pin's."""
     return tuple(slews[race.pin] if race.pin in pins else slews[race.related]
@@ -350,8 +363,12 @@ class ConstraintSearch:
         if key not in self.references:
             far = far_gap(race, slews)
             wave, times = self.transient(race, far, slews)
-            found = search.delays(wave, race.shown, times, self.run.corner.vdd)
-            works, why = search.judge(wave, race.shown, times, found, self.run.corner.vdd)
+            try:
+                found = search.delays(wave, race.shown, times, self.run.corner.vdd)
+            except waves.MeasureError as error:
+                works, why = False, str(error)
+            else:
+                works, why = search.judge(wave, race.shown, times, found, self.run.corner.vdd)
             if not works:
                 raise search.SearchError(f"it fails at the far gap of {far * 1e3:.4g} ps: {why}")
             self.references[key] = found
