@@ -188,7 +188,7 @@ def test_preset_with_clear_possible_gives_x():
                    latch=CFGLAT.latch + (("preset", "!SET_B"),))
     text = verilog.TEMPLATE.render(
         name=cell.name, source="none", point="", ports=cell.ports, directions=[], legal="",
-        latch=verilog.latch_model(cell, verilog.controls(cell)), constraint="", assigns=[],
+        storage=verilog.storage_model(cell, verilog.controls(cell)), constraint="", assigns=[],
         paths=[], checks=[])
     assert ("        if (SET_B === 1'b0)\n"
             "            IQ = RESET_B !== 1'b1 ? 1'bx : 1'b1;\n"
@@ -288,15 +288,32 @@ DELAYS = [
 ]
 
 
-def simulate(folder, library, *options):
-    model = folder / "huft__cfglat_1.v"
-    model.write_text(latch_text(library))
+def simulate(folder, text, bench, *options):
+    model = folder / "model.v"
+    model.write_text(text)
     for command in (["iverilog", "-g2012", *options, "-o", str(folder / "bench.vvp"),
-                     str(BENCH), str(model)],
+                     str(bench), str(model)],
                     ["vvp", "-n", str(folder / "bench.vvp")]):
         run = subprocess.run(command, capture_output=True, text=True)
         assert run.returncode == 0, run.stderr
     return run.stdout.splitlines()
+
+
+def steps(lines):
+    return [tuple(line.split()[1:]) for line in lines if line.startswith("STEP ")]
+
+
+def first_changes(lines):
+    """{(step, pin): ns from the step's inputs to the pin's first change}."""
+    applied, changes = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[0] == "APPLY":
+            step = words[1]
+            applied[step] = float(words[2])
+        elif words[0] == "CHANGE":
+            changes.setdefault((step, words[1]), round(float(words[3]) - applied[step], 3))
+    return changes
 
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
@@ -306,21 +323,127 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
 # signoff compiles the models with -g2012 alone, which leaves the specify block out.
 @needs_icarus
 def test_latch_model_steps(tmp_path, latch_library):
-    rows = [tuple(line.split()[1:]) for line in simulate(tmp_path, latch_library)
-            if line.startswith("STEP ")]
-    assert rows == STEPS
+    assert steps(simulate(tmp_path, latch_text(latch_library), BENCH)) == STEPS
 
 
 @needs_icarus
 def test_latch_model_path_delays(tmp_path, latch_library):
-    applied, changes = {}, {}
-    for line in simulate(tmp_path, latch_library, "-gspecify"):
-        words = line.split()
-        if words[0] == "APPLY":
-            step = words[1]
-            applied[step] = float(words[2])
-        elif words[0] == "CHANGE":
-            changes.setdefault((step, words[1]), float(words[3]))
-    found = [(step, pin, round(changes[step, pin] - applied[step], 3))
-             for step, pin, _ in DELAYS]
-    assert found == DELAYS
+    changes = first_changes(simulate(tmp_path, latch_text(latch_library), BENCH, "-gspecify"))
+    assert [(step, pin, changes[step, pin]) for step, pin, _ in DELAYS] == DELAYS
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+FLOP_LIB = CASES / "verilog_flop.lib"
+DFF = Cell("huft__dff_1", (("Q", "IQ"),), ("CLK", "D"), ("Q",), 1, "sequential", 1, "CORE",
+           None, flop=(("clocked_on", "CLK"), ("next_state", "D")))
+
+
+@pytest.fixture(scope="module")
+def flop_library():
+    return reader.read(FLOP_LIB)
+
+
+def flop_text(library, cell=DFF):
+    return verilog.cell_text(cell, library, FLOP_LIB)
+
+
+# Entries of verilog_flop.lib read N.rc for table N, see its header.
+def test_flop_delay_is_the_rising_edge_at_the_third_slew_and_load(flop_library):
+    assert "(posedge CLK => (Q +: D)) = (1.33, 2.33);" in flop_text(flop_library)
+
+
+def test_flop_checks_take_the_second_slews_and_the_table_of_each_edge(flop_library):
+    text = flop_text(flop_library)
+    assert ("$setuphold(posedge CLK, D, 4.22, 6.22, notifier);"
+            "  // CLK slew 0.2, D slew 0.3") in text
+    assert "$width(posedge CLK, 7.2, 0, notifier);" in text
+    assert "$width(negedge CLK, 8.2, 0, notifier);" in text
+    assert "$recrem" not in text
+
+
+def test_flop_constraint_row_is_the_clock_slew(flop_library, monkeypatch):
+    monkeypatch.setattr(verilog, "CONSTRAINT_POINT", (2, 0))
+    text = flop_text(flop_library)
+    assert "$setuphold(posedge CLK, D, 4.31, 6.31, notifier);" in text
+    assert "$width(posedge CLK, 7.3, 0, notifier);" in text
+    assert "$width(negedge CLK, 8.3, 0, notifier);" in text
+
+
+def test_flop_header_names_only_its_checks(flop_library):
+    lines = flop_text(flop_library).splitlines()
+    assert lines[4] == ("// Setup and hold are at the second slew of the related pin and the "
+                        "second of")
+
+
+def test_flop_state_follows_the_clock_edge(flop_library):
+    text = flop_text(flop_library)
+    assert "    always @(CLK) begin\n        if (last_clock === 1'b0 && CLK === 1'b1)\n" \
+           "            IQ = D;" in text
+    assert "else if (last_clock !== 1'b1 && CLK !== 1'b0 && IQ !== D)" in text
+    assert "assign Q = IQ;" in text
+
+
+def test_falling_edge_flop_stores_as_the_clock_falls():
+    cell = replace(DFF, flop=(("clocked_on", "!CLK"), ("next_state", "!D")))
+    text = verilog.TEMPLATE.render(
+        name=cell.name, source="none", point="", ports=cell.ports, directions=[], legal="",
+        storage=verilog.storage_model(cell, verilog.controls(cell)), constraint="",
+        assigns=[], paths=[], checks=[])
+    assert "if (last_clock === 1'b1 && CLK === 1'b0)\n            IQ = ~D;" in text
+    assert "else if (last_clock !== 1'b0 && CLK !== 1'b1 && IQ !== ~D)" in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("verilog_flop_no_low_pulse.lib",
+     "huft__dff_1 CLK->CLK min_pulse_width fall_constraint is missing"),
+    ("verilog_flop_falling.lib", "huft__dff_1 pin D setup_rising timing from CLK is missing"),
+])
+def test_missing_flop_group_names_cell_and_group(tmp_path, capsys, monkeypatch, case, message):
+    monkeypatch.setattr(verilog, "CELLS", [DFF])
+    assert verilog.main(["--lib", str(CASES / case), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("flop, message", [
+    ((("clocked_on", "CLK"),), "flip-flop has no next_state"),
+    ((("clocked_on", "CLK"), ("next_state", "D"), ("enable", "D")),
+     "flip-flop attribute enable is not one of clocked_on, next_state"),
+    ((("clocked_on", "CLK & D"), ("next_state", "D")), "is not an input or its inverse"),
+])
+def test_unusable_flop_attributes_fail(flop_library, flop, message):
+    with pytest.raises(FunctionError, match=message):
+        flop_text(flop_library, replace(DFF, flop=flop))
+
+
+def test_cell_with_latch_and_flop_fails(flop_library):
+    with pytest.raises(FunctionError, match="both a latch and a flip-flop"):
+        flop_text(flop_library, replace(DFF, latch=CFGLAT.latch))
+
+
+FLOP_BENCH = CASES / "verilog_flop_bench.v"
+FLOP_STEPS = [
+    ("power_up",         "x"), ("d_rises_low",      "x"), ("first_edge",       "1"),
+    ("d_falls_high",     "1"), ("clock_falls",      "1"), ("edge_takes_0",     "0"),
+    ("clock_falls_2",    "0"), ("d_rises_low_2",    "0"), ("edge_takes_1",     "1"),
+    ("d_falls_high_2",   "1"), ("high_to_x",        "1"), ("x_to_low",         "1"),
+    ("low_to_x_differs", "x"), ("clock_low",        "x"), ("edge_takes_0_2",   "0"),
+    ("clock_falls_3",    "0"), ("low_to_x_same",    "0"), ("x_to_high_same",   "0"),
+    ("clock_falls_4",    "0"), ("low_to_x_new",     "x"), ("x_to_high_new",    "x"),
+    ("clock_falls_5",    "x"), ("recovers",         "1"), ("clock_falls_6",    "1"),
+    ("edge_takes_x",     "x"), ("clock_falls_7",    "x"), ("edge_takes_0_3",   "0"),
+]
+
+
+@needs_icarus
+def test_flop_model_steps(tmp_path, flop_library):
+    assert steps(simulate(tmp_path, flop_text(flop_library), FLOP_BENCH)) == FLOP_STEPS
+
+
+# Q falls at edge_takes_0 and rises at edge_takes_1, by the path's cell_fall and cell_rise.
+@needs_icarus
+def test_flop_model_path_delays(tmp_path, flop_library):
+    changes = first_changes(simulate(tmp_path, flop_text(flop_library), FLOP_BENCH, "-gspecify"))
+    assert (changes["edge_takes_0", "Q"], changes["edge_takes_1", "Q"]) == (2.33, 1.33)

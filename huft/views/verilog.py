@@ -20,7 +20,8 @@ ARROWS    = {("positive_unate",): "+=>", ("negative_unate",): "-=>",
              ("negative_unate", "positive_unate"): "=>"}
 
 CONSTRAINT_POINT = (1, 1)              # related pin slew and constrained pin slew, from 0
-ROLES            = ("enable", "data_in", "clear", "preset")
+ROLES            = {"latch": ("enable", "data_in", "clear", "preset"),
+                    "flip-flop": ("clocked_on", "next_state")}
 FORCED           = {"clear": {"IQ": 0, "IQ_N": 1}, "preset": {"IQ": 1, "IQ_N": 0}}
 EDGES            = ("negedge", "posedge")
 TEMPLATE = jinja2.Environment(
@@ -85,11 +86,11 @@ def paths(cell, logic, library, source):
 
 
 # ----------------------------------------------------------------------------
-# Latch
+# Latch and flip-flop
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Control:
-    """An input that enables, loads, clears or presets the latch at its active level."""
+    """An input that enables, loads, clocks, clears or presets the state at its active level."""
     pin:    str
     active: int
 
@@ -110,38 +111,46 @@ class Control:
         return f"{EDGES[1 - self.active]} {self.pin}"
 
 
+def storage(cell):
+    """The kind of storage, its attributes and their roles, the clock's and the data's first."""
+    if cell.latch:
+        return "latch", cell.latch, ROLES["latch"]
+    return "flip-flop", cell.flop, ROLES["flip-flop"]
+
+
 def controls(cell):
-    """{role: Control} from the cell's latch attributes."""
+    """{role: Control} from the cell's latch or flip-flop attributes."""
+    noun, given, roles = storage(cell)
     found = {}
-    for role, text in cell.latch:
-        if role not in ROLES:
-            raise FunctionError(f"{cell.name}: latch attribute {role} is not one of "
-                                f"{', '.join(ROLES)}")
+    for role, text in given:
+        if role not in roles:
+            raise FunctionError(f"{cell.name}: {noun} attribute {role} is not one of "
+                                f"{', '.join(roles)}")
         if role in found:
-            raise FunctionError(f"{cell.name}: latch attribute {role} is given twice")
+            raise FunctionError(f"{cell.name}: {noun} attribute {role} is given twice")
         tree, active = Expression(text).tree, 1
         while tree[0] == "!":
             tree, active = tree[1], 1 - active
         if tree[0] != "name" or tree[1] not in cell.inputs:
-            raise FunctionError(f"{cell.name}: latch {role} {text!r} is not an input "
+            raise FunctionError(f"{cell.name}: {noun} {role} {text!r} is not an input "
                                 f"or its inverse")
         found[role] = Control(tree[1], active)
-    for role in ("enable", "data_in"):
+    for role in roles[:2]:
         if role not in found:
-            raise FunctionError(f"{cell.name}: latch has no {role}")
+            raise FunctionError(f"{cell.name}: {noun} has no {role}")
     return found
 
 
 def state_function(cell, output, text):
-    """The output's function and its level while the latch holds 1."""
+    """The output's function and its level while the cell holds 1."""
     function = Expression(text)
     stray = sorted(set(function.names) - {"IQ", "IQ_N"})
     if stray:
         raise FunctionError(f"{cell.name}: function of {output} names {', '.join(stray)}, "
-                            f"which is no latch state")
+                            f"which is no stored state")
     high, low = function(FORCED["preset"]), function(FORCED["clear"])
     if high == low:
-        raise FunctionError(f"{cell.name}: {output} does not follow the latch state")
+        raise FunctionError(f"{cell.name}: {output} does not follow the stored state")
     return function, high
 
 
@@ -152,10 +161,11 @@ def delay(library, pin_group, pin, output, timing_type, sense, what):
     return f"({rise[0]!r}, {fall[0]!r});", f"slew {rise[1]!r}, load {rise[2]!r}"
 
 
-def latch_paths(cell, roles, library, source):
+def storage_paths(cell, roles, library, source):
     what = f"{source}: {cell.name}"
     cell_group = reader.one(library.get_groups("cell", cell.name), f"{source}: cell {cell.name}")
-    data = roles["data_in"]
+    clock_role, data_role = storage(cell)[2][:2]
+    data = roles[data_role]
     by_pin = sorted(roles.items(), key=lambda item: cell.inputs.index(item[1].pin))
 
     found = []
@@ -165,11 +175,13 @@ def latch_paths(cell, roles, library, source):
         follows = high == data.active
         for role, control in by_pin:
             pin = control.pin
+            if role == "next_state":
+                continue
             if role == "data_in":
                 timing_type = "combinational"
                 sense = "positive_unate" if follows else "negative_unate"
                 path = f"({pin} {'+=>' if follows else '-=>'} {output})"
-            elif role == "enable":
+            elif role == clock_role:
                 timing_type = "rising_edge" if control.active else "falling_edge"
                 sense = "non_unate"
                 path = f"({control.onset} => ({output} {'+:' if follows else '-:'} {data.pin}))"
@@ -199,54 +211,70 @@ def constraint_point(library, timing, names, what):
     return max(found, key=lambda entry: entry[0])
 
 
-def latch_checks(cell, roles, library, source):
+def storage_checks(cell, roles, library, source):
     what = f"{source}: {cell.name}"
     cell_group = reader.one(library.get_groups("cell", cell.name), f"{source}: cell {cell.name}")
-    enable, data = roles["enable"], roles["data_in"]
-    closing = "rising" if enable.active == 0 else "falling"
+    noun, _, names = storage(cell)
+    clock, data = roles[names[0]], roles[names[1]]
+    # a latch is checked as it closes, a flip-flop as it stores
+    level = clock.active if noun == "flip-flop" else 1 - clock.active
+    checked = f"{EDGES[level]} {clock.pin}"
+    suffix = ("falling", "rising")[level]
     edge_table = ("fall_constraint", "rise_constraint")
 
-    def limit(pin, related, timing_type, names):
+    def limit(pin, related, timing_type, tables):
         pin_group = reader.one(cell_group.get_groups("pin", pin), f"{what} pin {pin}")
         timing = reader.typed_timing_group(pin_group, related, timing_type, None,
                                            f"{what} pin {pin}")
-        value, slews = constraint_point(library, timing, names,
+        value, slews = constraint_point(library, timing, tables,
                                         f"{what} {related}->{pin} {timing_type}")
         pins = (related, pin)[:len(slews)]
         return value, ", ".join(f"{name} slew {slew!r}" for name, slew in zip(pins, slews))
 
     found = []
     both = ("rise_constraint", "fall_constraint")
-    setup, setup_point = limit(data.pin, enable.pin, f"setup_{closing}", both)
-    hold, hold_point = limit(data.pin, enable.pin, f"hold_{closing}", both)
-    found.append((f"$setuphold({enable.release}, {data.pin}, {setup!r}, {hold!r}, notifier);",
+    setup, setup_point = limit(data.pin, clock.pin, f"setup_{suffix}", both)
+    hold, hold_point = limit(data.pin, clock.pin, f"hold_{suffix}", both)
+    found.append((f"$setuphold({checked}, {data.pin}, {setup!r}, {hold!r}, notifier);",
                   " and ".join(dict.fromkeys((setup_point, hold_point)))))
 
     for role in ("clear", "preset"):
         if role in roles:
             control = roles[role]
-            names = (edge_table[1 - control.active],)
-            recovery, recovery_point = limit(control.pin, enable.pin, f"recovery_{closing}", names)
-            removal, removal_point = limit(control.pin, enable.pin, f"removal_{closing}", names)
-            found.append((f"$recrem({control.release}, {enable.release}, {recovery!r}, "
+            tables = (edge_table[1 - control.active],)
+            recovery, recovery_point = limit(control.pin, clock.pin, f"recovery_{suffix}", tables)
+            removal, removal_point = limit(control.pin, clock.pin, f"removal_{suffix}", tables)
+            found.append((f"$recrem({control.release}, {checked}, {recovery!r}, "
                           f"{removal!r}, notifier);",
                           " and ".join(dict.fromkeys((recovery_point, removal_point)))))
 
-    for role in ("enable", "clear", "preset"):
-        if role in roles:
-            control = roles[role]
-            width, point = limit(control.pin, control.pin, "min_pulse_width",
-                                 (edge_table[control.active],))
-            found.append((f"$width({control.onset}, {width!r}, 0, notifier);", point))
+    # a latch's enable is held to its open pulse, a flip-flop's clock to both
+    pulses = [(clock.pin, clock.active)]
+    if noun == "flip-flop":
+        pulses.append((clock.pin, 1 - clock.active))
+    pulses += [(roles[role].pin, roles[role].active) for role in ("clear", "preset")
+               if role in roles]
+    for pin, active in pulses:
+        width, point = limit(pin, pin, "min_pulse_width", (edge_table[active],))
+        found.append((f"$width({EDGES[active]} {pin}, {width!r}, 0, notifier);", point))
     return [{"check": check, "point": point} for check, point in found]
 
 
-def latch_model(cell, roles):
+def storage_model(cell, roles):
+    noun, _, names = storage(cell)
+    data = roles[names[1]]
+    stored = data.pin if data.active else f"~{data.pin}"
+    if noun == "flip-flop":
+        clock = roles["clocked_on"]
+        return SimpleNamespace(
+            latch=None, flop=SimpleNamespace(
+                clock=clock.pin, data=stored,
+                edge=f"last_clock === 1'b{1 - clock.active} && {clock.asserted}",
+                possible=f"last_clock !== 1'b{clock.active} && {clock.possible}"))
     pins = [pin for pin in cell.inputs if pin in {control.pin for control in roles.values()}]
-    data = roles["data_in"]
-    return SimpleNamespace(pins=pins, enable=roles["enable"],
-                           data=data.pin if data.active else f"~{data.pin}",
-                           clear=roles.get("clear"), preset=roles.get("preset"))
+    return SimpleNamespace(
+        flop=None, latch=SimpleNamespace(pins=pins, enable=roles["enable"], data=stored,
+                                         clear=roles.get("clear"), preset=roles.get("preset")))
 
 
 # ----------------------------------------------------------------------------
@@ -257,9 +285,11 @@ def point_text():
     return f"the {ORDINALS[row]} slew and {ORDINALS[column]} load"
 
 
-def constraint_text():
+def constraint_text(roles):
     related, constrained = CONSTRAINT_POINT
-    return (f"Setup, hold, recovery and removal are at the {ORDINALS[related]} slew of the "
+    checks = "Setup, hold, recovery and removal" if {"clear", "preset"} & set(roles) \
+        else "Setup and hold"
+    return (f"{checks} are at the {ORDINALS[related]} slew of the "
             f"related pin and the {ORDINALS[constrained]} of the constrained pin, pulse widths "
             f"at the {ORDINALS[related]} slew (ns). Setup and hold take the larger of "
             f"rise_constraint and fall_constraint, the other checks the table of the edge "
@@ -272,21 +302,24 @@ def cell_text(cell, library, source):
     common = {"name": cell.name, "source": Path(source).name, "point": point_text(),
               "ports": cell.ports, "directions": list(zip(directions, cell.ports))}
 
-    if cell.latch:
+    if cell.latch and cell.flop:
+        raise FunctionError(f"{cell.name}: the catalogue gives both a latch and a flip-flop")
+    if cell.latch or cell.flop:
         roles = controls(cell)
         return TEMPLATE.render(
-            **common, legal="", latch=latch_model(cell, roles), constraint=constraint_text(),
+            **common, legal="", storage=storage_model(cell, roles),
+            constraint=constraint_text(roles),
             assigns=[(output, expression(state_function(cell, output, text)[0].tree))
                      for output, text in cell.functions],
-            paths=latch_paths(cell, roles, library, source),
-            checks=latch_checks(cell, roles, library, source))
+            paths=storage_paths(cell, roles, library, source),
+            checks=storage_checks(cell, roles, library, source))
     if cell.kind == "sequential":
-        raise FunctionError(f"{cell.name}: sequential cell with no latch attributes, "
-                            f"and only a latch has a model")
+        raise FunctionError(f"{cell.name}: sequential cell with no latch or flip-flop "
+                            f"attributes, and only those have a model")
 
     logic = CellLogic(cell.name, cell.inputs, cell.functions, cell.legal)
     return TEMPLATE.render(
-        **common, latch=None, constraint="", checks=[],
+        **common, storage=None, constraint="", checks=[],
         legal=expression(logic.legal.tree) if logic.legal else "",
         assigns=[(output, expression(function.tree))
                  for output, function in logic.functions.items()],
