@@ -170,12 +170,15 @@ The figures of the run named below are listed in Section 7.
 5. Sequential cells
 ===================
 
-A latch (huft__cfglat_1) is characterised by ``huft.characterize.sequential``
-from the catalogue's ``latch`` entry, which names Liberty's enable, data_in
-and clear. Its Liberty holds a ``latch ("IQ", "IQ_N")`` group with those
-attributes, and Q and Q_N are the functions IQ and IQ_N. The arcs are listed
-in the table below. Each takes the slowest side state that it allows, on the
-7 x 7 tables of Section 3.
+A latch (huft__cfglat_1) and a flip-flop (huft__dff_1) are characterised by
+``huft.characterize.sequential`` from the catalogue's ``latch`` or ``flop``
+entry, which names the attributes of Liberty's storage group. The latch's
+Liberty holds a ``latch ("IQ", "IQ_N")`` group with enable, data_in and
+clear, and the flip-flop's an ``ff ("IQ", "IQ_N")`` group with clocked_on
+(CLK) and next_state (D). Q and Q_N are the functions IQ and IQ_N, and the
+clock (GATE, CLK) is declared ``clock : "true"``. The arcs are listed in the
+table below. Each takes the slowest side state that it allows, on the 7 x 7
+tables of Section 3.
 
 .. list-table::
    :header-rows: 1
@@ -184,65 +187,92 @@ in the table below. Each takes the slowest side state that it allows, on the
    * - Arc
      - Timing type and sense
      - States measured
-   * - D to Q, D to Q_N
+   * - D to Q, D to Q_N (latch)
      - combinational, positive and negative unate
      - GATE = 1, RESET_B = 1
-   * - GATE to Q, GATE to Q_N
+   * - GATE to Q, GATE to Q_N (latch)
      - rising_edge, non_unate
      - GATE rising with D opposite to the stored level, RESET_B = 1
-   * - RESET_B to Q, RESET_B to Q_N
+   * - RESET_B to Q, RESET_B to Q_N (latch)
      - clear (positive unate) and preset (negative unate)
      - RESET_B falling from a stored 1 (GATE = 0 with D at either level, or
        GATE = 1 with D = 1); RESET_B rising with GATE = 1 and D = 1
+   * - CLK to Q (flip-flop)
+     - rising_edge, non_unate
+     - CLK rising with D opposite to the stored level
+
+D of the flip-flop moves no output, so it has no arc. Its edges give its pin
+capacitance and its internal energy (below).
 
 A stored level is set by the inputs, never by an initial condition. Each
-transient starts from the operating point of a vector that determines the
-level (GATE = 1, or RESET_B = 0) and walks to the timed state one input at a
-time, 1 ns a step, on ramps of the third slew, so no output moves before the
-timed edge. The record runs 1.2 ns past the timed ramp at the least load,
-because GATE to Q_N passes six stages and takes 0.64 ns at ss after
-extraction, while the time step stays that of a combinational arc.
+transient starts from the operating point of a vector and walks to the timed
+state one input at a time, 1 ns a step, on ramps of the third slew, so no
+output moves before the timed edge. The latch starts from a vector that
+determines its level (GATE = 1, or RESET_B = 0). No vector determines the
+flip-flop's level, because its slave latch holds while CLK = 0, so it starts
+from CLK = 0 with D at the level to be stored and takes a rising CLK edge
+first. The record runs 1.2 ns past the timed ramp at the least load, because
+GATE to Q_N passes six stages and takes 0.64 ns at ss after extraction,
+while the time step stays that of a combinational arc.
 
 The constraints are found by search, each on a 3 x 3 table over the related
 and the constrained pin's transition (0.01, 0.5 and 1.5 ns, the kit's index),
 and the pulse widths on three related-pin transitions. A gap is measured
-between the 50% points of the two edges, and both outputs carry the least
-table load. A gap passes when both outputs end at the level that the function
-gives and the criterion in the table below holds. The reference delay is
-taken at a far gap, half of each ramp plus 1 ns.
+between the 50% points of the two edges, and every output carries the least
+table load. A gap passes when the outputs end at the level that the function
+gives, each output that switches does so within 1.1 times its reference
+delay from the edge that moves it, and each output that must stand moves by
+no more than 10% of VDD. The reference delay is taken at a far gap, half of
+each ramp plus 1 ns. The constraints are listed in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 26 30
+   :widths: 22 26 26 26
 
    * - Constraint
      - Liberty group (pin)
      - Gap
-     - Pass criterion
-   * - Setup
+     - States searched
+   * - Setup (latch)
      - setup_falling (D), rise and fall
      - D edge to GATE falling
-     - each output's delay from D is at most 1.1 times the reference
-   * - Hold
+     - GATE = 1, RESET_B = 1; Q moves with D
+   * - Hold (latch)
      - hold_falling (D), rise and fall
      - GATE falling to D edge
-     - neither output moves by more than 10% of VDD
-   * - Recovery
+     - GATE = 1, RESET_B = 1; Q stands
+   * - Recovery (latch)
      - recovery_falling (RESET_B), rise
-     - RESET_B rising to GATE falling, D = 1
-     - each output's delay from RESET_B is at most 1.1 times the reference
-   * - Removal
+     - RESET_B rising to GATE falling
+     - D = 1
+   * - Removal (latch)
      - removal_falling (RESET_B), rise
-     - GATE falling to RESET_B rising, D = 1
-     - neither output moves by more than 10% of VDD
+     - GATE falling to RESET_B rising
+     - D = 1
    * - GATE high pulse
      - min_pulse_width (GATE), rise
      - GATE rising to GATE falling
-     - each output's delay from GATE is at most 1.1 times a long pulse's
+     - D opposite to the stored level
    * - RESET_B low pulse
      - min_pulse_width (RESET_B), fall
-     - RESET_B falling to RESET_B rising, from a stored 1
-     - each output's delay from RESET_B is at most 1.1 times a long pulse's
+     - RESET_B falling to RESET_B rising
+     - a stored 1
+   * - Setup (flip-flop)
+     - setup_rising (D), rise and fall
+     - D edge to CLK rising
+     - CLK = 0, either stored level; Q moves at CLK or stands
+   * - Hold (flip-flop)
+     - hold_rising (D), rise and fall
+     - CLK rising to D edge
+     - CLK = 0, either stored level; Q moves at CLK or stands
+   * - CLK high pulse
+     - min_pulse_width (CLK), rise
+     - CLK rising to CLK falling
+     - CLK = 0, D opposite to the stored level
+   * - CLK low pulse
+     - min_pulse_width (CLK), fall
+     - CLK falling to CLK rising
+     - CLK = 1, D opposite to the stored level
 
 A search first brackets the edge, starting from the neighbouring table
 point's result (from three found points where they form a parallelogram)
@@ -251,29 +281,38 @@ most 12 times, and then bisects to
 1 ps in at most 14 steps. The time step is at most 5 ps. A search that does
 not bracket its edge, or would need more than 14 steps, stops the
 characterisation with the cell, corner and constraint named. Side states
-(the level of D in a pulse) are searched at the table's four corner points,
-and the rest of the table takes the state that was worst there. The table
-value is the greatest over the states searched.
+(the level of D in a latch's pulse, the stored level of the flip-flop) are
+searched at the table's four corner points, and the rest of the table takes
+the state that was worst there. The table value is the greatest over the
+states searched.
 
-Each run of a latch (one corner and one pin's arcs, or one constraint pin)
-keeps one ngspice process open through its pipe (``ngspice -p``), loads the
-circuit once and sends one transient at a time, because a search decides its
-next gap from the last record. The runs share the worker pool of the
-combinational cells.
+Each run of a latch or flip-flop (one corner and one pin's arcs, or one
+constraint table) keeps one ngspice process open through its pipe
+(``ngspice -p``), loads the circuit once and sends one transient at a time,
+because a search decides its next gap from the last record. The runs share
+the worker pool of the combinational cells. The characteriser prints the
+transients of each corner and, apart, those of the constraint searches.
+``--cells`` limits a run to the named cells, whose Liberty alone is then
+written.
 
-GATE carries internal energy for the edges that move no output, as
+The clock carries internal energy for the edges that move no output, as
 rise_power and fall_power over its transition. A held RESET_B = 0 changes
-what GATE drives, so the pin has one group for ``RESET_B`` and one for
-``!RESET_B``, each the greatest over its states. Leakage is given for every
-input vector, and for both stored levels where the latch holds (GATE = 0,
-RESET_B = 1), with ``when`` naming Q and Q_N. Each such state is reached by
-its input sequence and then held for 1 ms before the supply current is read.
+what GATE drives, so the latch's GATE has one group for ``RESET_B`` and one
+for ``!RESET_B``, each the greatest over its states. CLK of the flip-flop has
+one group, the greatest over the rising edges with D equal to the stored
+level and every falling edge, with D held in each. D of the flip-flop moves
+no output, so it carries a group of the same form, the greatest over all
+eight states. Leakage is given for every input vector, and for both stored
+levels where the cell holds (GATE = 0 and RESET_B = 1 for the latch, every
+vector for the flip-flop), with ``when`` naming the outputs. Each such state
+is reached by its input sequence and then held for 1 ms before the supply
+current is read.
 
-The constraints were checked once against a separate batch ngspice sweep,
-outside the characteriser, on the schematic at tt with both slews at 10 ps:
-setup of a rising D found 14 ps, and the sweep at 1 ps steps put the 10%
-push-out of Q_N between 13 ps (10.4%) and 14 ps (7.5%). At 7 ps Q never
-rose, and at 28 ps the push-out was 0.2%.
+The constraints of the latch were checked once against a separate batch
+ngspice sweep, outside the characteriser, on the schematic at tt with both
+slews at 10 ps: setup of a rising D found 14 ps, and the sweep at 1 ps steps
+put the 10% push-out of Q_N between 13 ps (10.4%) and 14 ps (7.5%). At 7 ps Q
+never rose, and at 28 ps the push-out was 0.2%.
 
 6. Verilog
 ==========
@@ -294,6 +333,13 @@ Liberty's functions of them. Clear is stronger than the enable, and clear and
 preset together give x. An unknown control gives x unless both of its levels
 would leave the same state, as in the kit's latch primitives, and a failed
 timing check sets the state to x through a notifier.
+
+A flip-flop (huft__dff_1) takes its state from the ``flop`` entry, which names
+Liberty's clocked_on and next_state in the same way. The model keeps the
+clock's last level, and IQ takes D when the clock moves from 0 to 1. An edge
+through x (0 to x, or x to 1) gives x unless D already equals the state, as
+in the kit's flip-flop primitives. The clock's edge is the one edge path
+(``posedge CLK => (Q +: D)``), and D has no path.
 
 The paths take the delay point above. The data pin is a level path
 (``D +=> Q``), the enable an edge path (``posedge GATE => (Q +: D)``), and a
@@ -321,16 +367,27 @@ first lines of the file.
    * - ``$width(negedge RESET_B, ...)``
      - min_pulse_width (RESET_B, RESET_B)
      - fall_constraint
+   * - ``$setuphold(posedge CLK, D, ...)``
+     - setup_rising, hold_rising (D, CLK)
+     - the larger of rise_constraint and fall_constraint
+   * - ``$width(posedge CLK, ...)``
+     - min_pulse_width (CLK, CLK)
+     - rise_constraint
+   * - ``$width(negedge CLK, ...)``
+     - min_pulse_width (CLK, CLK)
+     - fall_constraint
 
 A negative hold or removal is written as read, while the function uses the
-undelayed inputs. Icarus Verilog ignores timing checks, so neither sign-off
+undelayed inputs. The first four checks are the latch's, the last three the
+flip-flop's. Icarus Verilog ignores timing checks, so neither sign-off
 nor the tests exercise the notifier.
 
 7. Figures
 ==========
 
 The figures below come from ``.ci/run`` on a clean clone of commit d2c87e0,
-on 8 cores, with the Liberty that is committed.
+on 8 cores. That commit precedes huft__dff_1 and the split of the constraint
+runs per table, so neither is in the figures.
 
 .. list-table::
    :header-rows: 1
