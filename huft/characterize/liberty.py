@@ -216,9 +216,10 @@ def sequential_view(cell, figures, area):
         entry = {"name": pin, "rise": _number(rise), "fall": _number(fall),
                  "capacitance": _number(max(rise, fall)), "clock": pin == logic.clock,
                  "checks": list(checks.get(pin, {}).values()), "energy": None}
+        # the clock, and a pin that moves no output, carry the energy of their
+        # quiet edges; a clear or preset held active changes what the clock
+        # drives, so each of their levels takes its own group
         if pin == logic.clock or not any(arc.pin == pin for arc in arcs):
-            # a clear or preset held active changes what the clock drives, so each of
-            # their levels takes its own group
             held = logic.asynchronous if pin == logic.clock else ()
             energy = quiet_energy(figures, pin, cell.name, held)
             entry["energy"] = [
