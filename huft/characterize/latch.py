@@ -105,6 +105,7 @@ class SequentialLogic:
         for output, expression in self.functions.items():
             known_names(expression, known | {STATE, STATE_N},
                         f"{name}: function of {output} names", "input or state")
+        # the clock edge that can move an output
         self.clock = self._single(self.CLOCK)
         high = self.controls[self.CLOCK]({**dict.fromkeys(self.inputs, 0), self.clock: 1})
         self.clock_rise = bool(high)
