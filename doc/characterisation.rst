@@ -211,7 +211,8 @@ output moves before the timed edge. The latch starts from a vector that
 determines its level (GATE = 1, or RESET_B = 0). No vector determines the
 flip-flop's level, because its slave latch holds while CLK = 0, so it starts
 from CLK = 0 with D at the level to be stored and takes a rising CLK edge
-first. The record runs 1.2 ns past the timed ramp at the least load, because
+first. That edge may move Q, so it is followed by the settling time of the
+record below, at the transient's load, before the next edge. The record runs 1.2 ns past the timed ramp at the least load, because
 GATE to Q_N passes six stages and takes 0.64 ns at ss after extraction,
 while the time step stays that of a combinational arc.
 

@@ -162,6 +162,29 @@ def test_flop_plan_splits_runs_per_pin_and_table():
     assert len(runs[-1].states) == 8
 
 
+@pytest.mark.parametrize("load", [0, 6])
+def test_q_settles_after_the_loading_edge_before_anything_else(load):
+    run = next(r for r in sequential.plan(DFF, TT, NETLIST) if r.group == "CLK_Q")
+    move = next(m for m in run.moves if m.loaded and m.state == state(0, 1, 0)
+                and m.slew == 0 and m.load == load)
+    trial = sequential.move_trial(run, move)
+    settle = sequential.SETTLE_SEQUENTIAL_NS + sequential.SETTLE_NS_PF * run.loads[load]
+    (first, loading, _), *rest = trial.edges
+    assert (first, loading) == ("CLK", 0.5 * sequential.PRE_NS)
+    assert rest[0][1] - loading == pytest.approx(settle + 0.5 * sequential.PRE_NS)
+    # the falling clock and D then keep the latch's spacing
+    assert rest[1][1] - rest[0][1] == pytest.approx(sequential.PRE_NS)
+    assert trial.begin - rest[1][1] == pytest.approx(0.5 * sequential.PRE_NS)
+
+
+def test_a_way_of_the_loading_edge_alone_settles_before_the_record():
+    run = next(r for r in sequential.plan(DFF, TT, NETLIST) if r.group == "leakage")
+    trial = sequential.leakage_trial(run, state(1, 1, 1))
+    ((pin, at, _),) = trial.edges
+    assert pin == "CLK" and trial.stop - sequential.LEAKAGE_NS - at == pytest.approx(
+        sequential.SETTLE_SEQUENTIAL_NS + sequential.SETTLE_NS_PF * run.loads[0])
+
+
 # ----------------------------------------------------------------------------
 # Searches on a flip-flop model
 # ----------------------------------------------------------------------------

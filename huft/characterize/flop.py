@@ -6,11 +6,12 @@ from huft.characterize.latch import SequentialLogic, State
 
 class FlopLogic(SequentialLogic):
     """A flip-flop that stores next_state as clocked_on rises, from the levels before the edge."""
-    NOUN   = "flip-flop"
-    KEYS   = ("clocked_on", "next_state")
-    NEEDED = KEYS
-    CLOCK  = "clocked_on"
-    DATA   = "next_state"
+    NOUN    = "flip-flop"
+    KEYS    = ("clocked_on", "next_state")
+    NEEDED  = KEYS
+    CLOCK   = "clocked_on"
+    DATA    = "next_state"
+    LOADING = 1
 
     @property
     def check_level(self):
@@ -34,7 +35,8 @@ class FlopLogic(SequentialLogic):
         """The storing edge from each vector that waits for it with stored as its next state.
 
         The first vector holds the slave at whatever level the operating point
-        finds, so the edge has to follow before the level counts as set.
+        finds, so the edge has to follow before the level counts as set, and Q
+        may move at that edge.
         """
         found = []
         for vector in self.vectors():

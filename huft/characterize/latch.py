@@ -79,11 +79,12 @@ class SequentialLogic:
     A subclass states how the level is stored (step), which input sequences
     set it (loads) and which states the inputs can reach (states).
     """
-    NOUN   = ""
-    KEYS   = ()
-    NEEDED = ()
-    CLOCK  = ""
-    DATA   = ""
+    NOUN    = ""
+    KEYS    = ()
+    NEEDED  = ()
+    CLOCK   = ""
+    DATA    = ""
+    LOADING = 0             # steps that start every way and may move an output
 
     def __init__(self, name, inputs, functions, given):
         self.name = name

@@ -46,14 +46,29 @@ def _edge(rising):
     return "rise" if rising else "fall"
 
 
-def way_edges(way):
-    """Edges that walk an input sequence, PRE_NS apart, and the time after the last."""
-    edges = []
+def way_edges(way, loading=0, settle=0.0):
+    """Edges that walk an input sequence, PRE_NS apart, and the time after the last.
+
+    The first loading steps set the stored level and may move an output, so
+    each leaves at least settle before the next edge or the record.
+    """
+    edges, end = [], 0.0
     for m in range(1, len(way)):
+        at = end + PRE_NS / 2
         for (pin, old), (_, new) in zip(way[m - 1], way[m]):
             if old != new:
-                edges.append((pin, (m - 0.5) * PRE_NS, PRE_SLEW_NS))
-    return tuple(edges), (len(way) - 1) * PRE_NS
+                edges.append((pin, at, PRE_SLEW_NS))
+        end = at + (max(PRE_NS / 2, settle) if m <= loading else PRE_NS / 2)
+    return tuple(edges), end
+
+
+def settle_ns(run, load):
+    """Time for the outputs to settle after an edge, with load on the slowest."""
+    return SETTLE_SEQUENTIAL_NS + SETTLE_NS_PF * load / run.drive
+
+
+def walk(run, way, load):
+    return way_edges(way, run.logic.LOADING, settle_ns(run, load))
 
 
 def _ramp(x, start, end):
@@ -201,14 +216,14 @@ def plan(cell, corner, netlist):
 # Tables
 # ----------------------------------------------------------------------------
 def move_trial(run, move):
-    edges, begin = way_edges(move.way)
     slew = SLEWS_NS[move.slew]
     ramp = slew / RAMP_SHARE
     smallest = run.loads[0]
     load = run.loads[move.load] if move.loaded else smallest
+    edges, begin = walk(run, move.way, load)
     # GATE to Q_N passes six stages, 0.64 ns at ss after extraction, so the
     # record runs longer than a combinational one at the same time step
-    settle = SETTLE_SEQUENTIAL_NS + SETTLE_NS_PF * load / run.drive
+    settle = settle_ns(run, load)
     at = begin + START_NS + ramp / 2
     loads = tuple((o, load if o == move.loaded else smallest) for o in run.logic.functions)
     step = max(ramp, SETTLE_NS + SETTLE_NS_PF * load / run.drive) / STEPS
@@ -306,7 +321,7 @@ def event_slews(race, slews):
 def race_trial(run, race, gap, slews):
     """The way into the race's state, then its two events gap apart (50% to 50%)."""
     way = run.logic.way(race.state)
-    edges, begin = way_edges(way)
+    edges, begin = walk(run, way, run.loads[0])
     first, second = event_slews(race, slews)
     ramps = (first / RAMP_SHARE, second / RAMP_SHARE)
     at = begin + START_NS + max(ramps) / 2 + max(0.0, -gap)
@@ -421,7 +436,7 @@ def constraint_run(run, root):
 # ----------------------------------------------------------------------------
 def leakage_trial(run, state):
     way = run.logic.way(state)
-    edges, begin = way_edges(way)
+    edges, begin = walk(run, way, run.loads[0])
     loads = tuple((o, run.loads[0]) for o in run.logic.functions)
     return Trial(way[0], edges, loads, 0.0, begin + LEAKAGE_NS, LEAKAGE_NS / 100)
 
