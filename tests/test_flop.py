@@ -163,7 +163,7 @@ def test_flop_plan_splits_runs_per_pin_and_table():
 
 
 @pytest.mark.parametrize("load", [0, 6])
-def test_q_settles_after_the_loading_edge_before_anything_else(load):
+def test_the_loading_edge_and_the_last_step_leave_time_to_settle(load):
     run = next(r for r in sequential.plan(DFF, TT, NETLIST) if r.group == "CLK_Q")
     move = next(m for m in run.moves if m.loaded and m.state == state(0, 1, 0)
                 and m.slew == 0 and m.load == load)
@@ -172,9 +172,9 @@ def test_q_settles_after_the_loading_edge_before_anything_else(load):
     (first, loading, _), *rest = trial.edges
     assert (first, loading) == ("CLK", 0.5 * sequential.PRE_NS)
     assert rest[0][1] - loading == pytest.approx(settle + 0.5 * sequential.PRE_NS)
-    # the falling clock and D then keep the latch's spacing
+    # the falling clock keeps the latch's spacing, and the record waits for D
     assert rest[1][1] - rest[0][1] == pytest.approx(sequential.PRE_NS)
-    assert trial.begin - rest[1][1] == pytest.approx(0.5 * sequential.PRE_NS)
+    assert trial.begin - rest[1][1] == pytest.approx(settle)
 
 
 def test_a_way_of_the_loading_edge_alone_settles_before_the_record():

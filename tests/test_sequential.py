@@ -323,7 +323,10 @@ def test_way_edges_are_spaced_and_the_timed_edge_follows():
     assert trial.start == (("D", 1), ("GATE", 1), ("RESET_B", 1))
     pins = [(p, t) for p, t, _ in trial.edges]
     assert pins[:2] == [("GATE", 0.5 * sequential.PRE_NS), ("D", 1.5 * sequential.PRE_NS)]
-    assert pins[2][0] == "GATE" and pins[2][1] > trial.begin == 2 * sequential.PRE_NS
+    # the record starts once the cell has settled from the last step of the way
+    settle = sequential.SETTLE_SEQUENTIAL_NS + sequential.SETTLE_NS_PF * run.loads[0]
+    assert trial.begin == pytest.approx(1.5 * sequential.PRE_NS + settle)
+    assert pins[2][0] == "GATE" and pins[2][1] > trial.begin
 
 
 def test_plans_cover_every_arc_and_table():

@@ -49,8 +49,9 @@ def _edge(rising):
 def way_edges(way, loading=0, settle=0.0):
     """Edges that walk an input sequence, PRE_NS apart, and the time after the last.
 
-    The first loading steps set the stored level and may move an output, so
-    each leaves at least settle before the next edge or the record.
+    The first loading steps set the stored level and may move an output, and
+    the record must start from rest, so those steps and the last leave at
+    least settle before the next edge or the record.
     """
     edges, end = [], 0.0
     for m in range(1, len(way)):
@@ -58,7 +59,8 @@ def way_edges(way, loading=0, settle=0.0):
         for (pin, old), (_, new) in zip(way[m - 1], way[m]):
             if old != new:
                 edges.append((pin, at, PRE_SLEW_NS))
-        end = at + (max(PRE_NS / 2, settle) if m <= loading else PRE_NS / 2)
+        waits = m <= loading or m == len(way) - 1
+        end = at + (max(PRE_NS / 2, settle) if waits else PRE_NS / 2)
     return tuple(edges), end
 
 
