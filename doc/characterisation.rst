@@ -214,9 +214,9 @@ from CLK = 0 with D at the level to be stored and takes a rising CLK edge
 first. That edge may move Q, so it is followed by the settling time of the
 record, at the transient's load, before the next edge. The record itself
 starts the same settling time after the last step of the way, because the
-flip-flop's first clock inverter drives every clocked gate and settles up
-to 1.5 ns after a CLK edge at ss, and the leakage that the internal energy
-leaves out is read at the start of the record. The record runs 1.2 ns past
+flip-flop's first clock inverter drives every clocked gate and is slow to
+settle at ss, and the leakage that the internal energy leaves out is read
+at the start of the record. The record runs 1.2 ns past
 the timed ramp at the least load, and 60 ns more per pF of load, because
 GATE to Q_N passes six stages and takes 0.64 ns at ss after extraction,
 while the time step stays that of a combinational arc.
