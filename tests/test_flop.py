@@ -173,8 +173,10 @@ def test_the_loading_edge_and_the_last_step_leave_time_to_settle(load):
     assert (first, loading) == ("CLK", 0.5 * sequential.PRE_NS)
     assert rest[0][1] - loading == pytest.approx(settle + 0.5 * sequential.PRE_NS)
     # the falling clock keeps the latch's spacing, and the record waits for D
+    # to settle at the least load, since D moves no output
     assert rest[1][1] - rest[0][1] == pytest.approx(sequential.PRE_NS)
-    assert trial.begin - rest[1][1] == pytest.approx(settle)
+    least = sequential.SETTLE_SEQUENTIAL_NS + sequential.SETTLE_NS_PF * run.loads[0]
+    assert trial.begin - rest[1][1] == pytest.approx(least)
 
 
 def test_a_way_of_the_loading_edge_alone_settles_before_the_record():
@@ -183,6 +185,10 @@ def test_a_way_of_the_loading_edge_alone_settles_before_the_record():
     ((pin, at, _),) = trial.edges
     assert pin == "CLK" and trial.stop - sequential.LEAKAGE_NS - at == pytest.approx(
         sequential.SETTLE_SEQUENTIAL_NS + sequential.SETTLE_NS_PF * run.loads[0])
+    run = next(r for r in sequential.plan(DFF, TT, NETLIST) if r.group == "CLK_Q")
+    move = next(m for m in run.moves if not m.loaded and m.state == state(1, 1, 1))
+    begin = sequential.move_trial(run, move).begin
+    assert begin == pytest.approx(trial.stop - sequential.LEAKAGE_NS)
 
 
 # ----------------------------------------------------------------------------

@@ -46,12 +46,12 @@ def _edge(rising):
     return "rise" if rising else "fall"
 
 
-def way_edges(way, loading=0, settle=0.0):
+def way_edges(way, loading=0, settle=0.0, rest=0.0):
     """Edges that walk an input sequence, PRE_NS apart, and the time after the last.
 
-    The first loading steps set the stored level and may move an output, and
-    the record must start from rest, so those steps and the last leave at
-    least settle before the next edge or the record.
+    The first loading steps set the stored level and may move an output, so
+    each leaves at least settle before the next edge or the record. The
+    record starts from rest, so the last step leaves at least rest.
     """
     edges, end = [], 0.0
     for m in range(1, len(way)):
@@ -59,8 +59,12 @@ def way_edges(way, loading=0, settle=0.0):
         for (pin, old), (_, new) in zip(way[m - 1], way[m]):
             if old != new:
                 edges.append((pin, at, PRE_SLEW_NS))
-        waits = m <= loading or m == len(way) - 1
-        end = at + (max(PRE_NS / 2, settle) if waits else PRE_NS / 2)
+        wait = PRE_NS / 2
+        if m <= loading:
+            wait = max(wait, settle)
+        if m == len(way) - 1:
+            wait = max(wait, rest)
+        end = at + wait
     return tuple(edges), end
 
 
@@ -70,7 +74,8 @@ def settle_ns(run, load):
 
 
 def walk(run, way, load):
-    return way_edges(way, run.logic.LOADING, settle_ns(run, load))
+    """Only a loading step moves an output, so the others settle at the least load."""
+    return way_edges(way, run.logic.LOADING, settle_ns(run, load), settle_ns(run, run.loads[0]))
 
 
 def _ramp(x, start, end):
