@@ -47,11 +47,11 @@ module huft__cfglat_1 (D, GATE, RESET_B, VGND, VNB, VPB, VPWR, Q, Q_N);
 
     specify
         (D +=> Q)                    = (0.1985172, 0.2109598);  // slew 0.0531329, load 0.003556893
-        (posedge GATE => (Q +: D))   = (0.3083469, 0.3535277);  // slew 0.0531329, load 0.003556893
-        (RESET_B +=> Q)              = (0.1451752, 0.191007);   // slew 0.0531329, load 0.003556893
+        (posedge GATE => (Q +: D))   = (0.3083371, 0.3535446);  // slew 0.0531329, load 0.003556893
+        (RESET_B +=> Q)              = (0.1451752, 0.191019);   // slew 0.0531329, load 0.003556893
         (D -=> Q_N)                  = (0.2808713, 0.280025);   // slew 0.0531329, load 0.003556893
-        (posedge GATE => (Q_N -: D)) = (0.4235355, 0.3899065);  // slew 0.0531329, load 0.003556893
-        (RESET_B -=> Q_N)            = (0.2626144, 0.226528);   // slew 0.0531329, load 0.003556893
+        (posedge GATE => (Q_N -: D)) = (0.4235473, 0.3899124);  // slew 0.0531329, load 0.003556893
+        (RESET_B -=> Q_N)            = (0.2626347, 0.226528);   // slew 0.0531329, load 0.003556893
 
         $setuphold(negedge GATE, D, 0.06915625, 0.1273281, notifier);             // GATE slew 0.5, D slew 0.5
         $recrem(posedge RESET_B, negedge GATE, -0.2253438, 0.2524688, notifier);  // GATE slew 0.5, RESET_B slew 0.5
