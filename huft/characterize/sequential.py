@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sequential.py  ngspice runs of a latch at one corner
+# sequential.py  ngspice runs of a latch or flip-flop at one corner
 # ----------------------------------------------------------------------------
 import time as clock
 from dataclasses import dataclass, field
@@ -10,7 +10,9 @@ import numpy as np
 from huft.characterize import bench, search, tables, waves
 from huft.characterize.bench import (CAPACITANCE_SLEW, RAMP_SHARE, RELTOL, SETTLE_NS,
                                      SETTLE_NS_PF, SLEWS_NS, START_NS, STEPS, TEMPLATES)
-from huft.characterize.latch import LatchLogic
+from huft.characterize.flop import FlopLogic
+from huft.characterize.latch import LatchLogic, SequentialLogic
+from huft.characterize.logic import FunctionError
 from huft.characterize.runner import RESIDUE_NW, Outcome
 from huft.characterize.session import Session
 
@@ -40,14 +42,40 @@ class Trial:
     step:   float
 
 
-def way_edges(way):
-    """Edges that walk an input sequence, PRE_NS apart, and the time after the last."""
-    edges = []
+def _edge(rising):
+    return "rise" if rising else "fall"
+
+
+def way_edges(way, loading=0, settle=0.0, rest=0.0):
+    """Edges that walk an input sequence, PRE_NS apart, and the time after the last.
+
+    The first loading steps set the stored level and may move an output, so
+    each leaves at least settle before the next edge or the record. The
+    record starts from rest, so the last step leaves at least rest.
+    """
+    edges, end = [], 0.0
     for m in range(1, len(way)):
+        at = end + PRE_NS / 2
         for (pin, old), (_, new) in zip(way[m - 1], way[m]):
             if old != new:
-                edges.append((pin, (m - 0.5) * PRE_NS, PRE_SLEW_NS))
-    return tuple(edges), (len(way) - 1) * PRE_NS
+                edges.append((pin, at, PRE_SLEW_NS))
+        wait = PRE_NS / 2
+        if m <= loading:
+            wait = max(wait, settle)
+        if m == len(way) - 1:
+            wait = max(wait, rest)
+        end = at + wait
+    return tuple(edges), end
+
+
+def settle_ns(run, load):
+    """Time for the outputs to settle after an edge, with load on the slowest."""
+    return SETTLE_SEQUENTIAL_NS + SETTLE_NS_PF * load / run.drive
+
+
+def walk(run, way, load):
+    """Only a loading step moves an output, so the others settle at the least load."""
+    return way_edges(way, run.logic.LOADING, settle_ns(run, load), settle_ns(run, run.loads[0]))
 
 
 def _ramp(x, start, end):
@@ -115,7 +143,7 @@ class Run:
     cell:    str
     corner:  object
     group:   str
-    logic:   LatchLogic
+    logic:   SequentialLogic
     drive:   int
     ports:   tuple
     netlist: str
@@ -134,12 +162,22 @@ class Run:
         return f"{self.cell} at {self.corner.name}, {detail or self.group}"
 
 
+def stores(cell):
+    return bool(cell.latch or cell.flop)
+
+
 def logic_of(cell):
-    return LatchLogic(cell.name, cell.inputs, cell.functions, cell.latch)
+    if cell.latch and cell.flop:
+        raise FunctionError(f"{cell.name}: the catalogue gives both a latch and a flip-flop")
+    if cell.latch:
+        return LatchLogic(cell.name, cell.inputs, cell.functions, cell.latch)
+    if cell.flop:
+        return FlopLogic(cell.name, cell.inputs, cell.functions, cell.flop)
+    raise FunctionError(f"{cell.name}: the catalogue gives neither a latch nor a flip-flop")
 
 
 def plan(cell, corner, netlist):
-    """Table, constraint and leakage runs of one latch at one corner."""
+    """Table, constraint and leakage runs of one latch or flip-flop at one corner."""
     logic = logic_of(cell)
     ports = bench.read_ports(netlist, cell.name)
 
@@ -152,27 +190,28 @@ def plan(cell, corner, netlist):
         moving = list(dict.fromkeys(c.state for c in cases))
         quiet = [s for s in logic.states() if s not in moving
                  and logic.step(s, (pin,)).stored is not None]
-        for index, output in enumerate(logic.functions):
-            run = new(f"{pin}_{output}")
+        # a pin that moves no output carries its own energy table, as the clock does
+        swept = pin == logic.clock or not cases
+        outputs = [o for o in logic.functions if any(c.output == o for c in cases)] or [None]
+        for index, output in enumerate(outputs):
+            run = new(f"{pin}_{output}" if output else pin)
             for state in dict.fromkeys(c.state for c in cases if c.output == output):
                 way = logic.way(state)
                 for i in range(len(SLEWS_NS)):
                     for j in range(len(run.loads)):
                         run.moves.append(Move(pin, state, way, output, i, j))
             if index == 0:
-                slews = range(len(SLEWS_NS)) if pin == logic.clock else (CAPACITANCE_SLEW,)
+                slews = range(len(SLEWS_NS)) if swept else (CAPACITANCE_SLEW,)
                 for state in quiet:
                     for i in slews:
                         run.moves.append(Move(pin, state, logic.way(state), None, i, 0))
             runs.append(run)
 
-    for kind, pin, rising in logic.constraints():
-        group = f"{kind}_{pin}"
-        found = [r for r in runs if r.group == group]
-        run = found[0] if found else new(group)
-        if not found:
-            runs.append(run)
-        run.tables.append((kind, pin, rising))
+    for table in logic.constraints():
+        kind, pin, rising = table
+        run = new(f"{kind}_{pin}_{_edge(rising)}")
+        run.tables.append(table)
+        runs.append(run)
 
     run = new("leakage")
     run.states = logic.states()
@@ -184,14 +223,14 @@ def plan(cell, corner, netlist):
 # Tables
 # ----------------------------------------------------------------------------
 def move_trial(run, move):
-    edges, begin = way_edges(move.way)
     slew = SLEWS_NS[move.slew]
     ramp = slew / RAMP_SHARE
     smallest = run.loads[0]
     load = run.loads[move.load] if move.loaded else smallest
+    edges, begin = walk(run, move.way, load)
     # GATE to Q_N passes six stages, 0.64 ns at ss after extraction, so the
     # record runs longer than a combinational one at the same time step
-    settle = SETTLE_SEQUENTIAL_NS + SETTLE_NS_PF * load / run.drive
+    settle = settle_ns(run, load)
     at = begin + START_NS + ramp / 2
     loads = tuple((o, load if o == move.loaded else smallest) for o in run.logic.functions)
     step = max(ramp, SETTLE_NS + SETTLE_NS_PF * load / run.drive) / STEPS
@@ -280,10 +319,6 @@ def table_run(run, root):
 # ----------------------------------------------------------------------------
 # Constraints
 # ----------------------------------------------------------------------------
-def _edge(rising):
-    return "rise" if rising else "fall"
-
-
 def event_slews(race, slews):
     """Slews of the two events: the constrained pin's own, else the related pin's."""
     return tuple(slews[race.pin] if race.pin in pins else slews[race.related]
@@ -293,7 +328,7 @@ def event_slews(race, slews):
 def race_trial(run, race, gap, slews):
     """The way into the race's state, then its two events gap apart (50% to 50%)."""
     way = run.logic.way(race.state)
-    edges, begin = way_edges(way)
+    edges, begin = walk(run, way, run.loads[0])
     first, second = event_slews(race, slews)
     ramps = (first / RAMP_SHARE, second / RAMP_SHARE)
     at = begin + START_NS + max(ramps) / 2 + max(0.0, -gap)
@@ -350,8 +385,12 @@ class ConstraintSearch:
         if key not in self.references:
             far = far_gap(race, slews)
             wave, times = self.transient(race, far, slews)
-            found = search.delays(wave, race.shown, times, self.run.corner.vdd)
-            works, why = search.judge(wave, race.shown, times, found, self.run.corner.vdd)
+            try:
+                found = search.delays(wave, race.shown, times, self.run.corner.vdd)
+            except waves.MeasureError as error:
+                works, why = False, str(error)
+            else:
+                works, why = search.judge(wave, race.shown, times, found, self.run.corner.vdd)
             if not works:
                 raise search.SearchError(f"it fails at the far gap of {far * 1e3:.4g} ps: {why}")
             self.references[key] = found
@@ -404,7 +443,7 @@ def constraint_run(run, root):
 # ----------------------------------------------------------------------------
 def leakage_trial(run, state):
     way = run.logic.way(state)
-    edges, begin = way_edges(way)
+    edges, begin = walk(run, way, run.loads[0])
     loads = tuple((o, run.loads[0]) for o in run.logic.functions)
     return Trial(way[0], edges, loads, 0.0, begin + LEAKAGE_NS, LEAKAGE_NS / 100)
 
