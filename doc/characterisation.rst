@@ -305,8 +305,10 @@ The clock carries internal energy for the edges that move no output, as
 rise_power and fall_power over its transition. A held RESET_B = 0 changes
 what GATE drives, so the latch's GATE has one group for ``RESET_B`` and one
 for ``!RESET_B``, each the greatest over its states. CLK of the flip-flop has
-one group, the greatest over the rising edges with D equal to the stored
-level and every falling edge, with D held in each. D of the flip-flop moves
+one group, the greatest over the edges of both senses with D held at the
+stored level, so that neither latch changes. A falling edge with D against
+Q moves no output either, but it flips the master, and is left out, as the
+``clk_cap`` bench leaves it out. D of the flip-flop moves
 no output, so it carries a group of the same form, the greatest over all
 eight states. Leakage is given for every input vector, and for both stored
 levels where the cell holds (GATE = 0 and RESET_B = 1 for the latch, every

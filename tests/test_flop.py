@@ -151,10 +151,12 @@ def test_flop_plan_splits_runs_per_pin_and_table():
     clock, data = runs[0], runs[1]
     assert len([m for m in clock.moves if m.loaded]) == 2 * 49
     quiet = [m for m in clock.moves if not m.loaded]
-    # D held and Q standing: the rising edge with D equal to Q, and every falling edge
-    assert {m.state for m in quiet} == {state(0, 0, 0), state(0, 1, 1)} | {
-        s for s in logic().states() if s.levels["CLK"] == 1}
-    assert len(quiet) == 6 * 7
+    # D held at Q, so neither latch changes: both edges with D equal to Q; a
+    # falling edge with D against Q moves no output but flips the master
+    assert {m.state for m in quiet} == {state(0, 0, 0), state(0, 1, 1), state(1, 0, 0),
+                                        state(1, 1, 1)}
+    assert state(1, 1, 0) not in {m.state for m in quiet}
+    assert len(quiet) == 4 * 7
     # D moves no output, so it takes every slew for its own energy table
     assert not any(m.loaded for m in data.moves)
     assert len(data.moves) == 8 * 7 and {m.slew for m in data.moves} == set(range(7))

@@ -17,6 +17,10 @@ class FlopLogic(SequentialLogic):
     def check_level(self):
         return 0 if self.clock_rise else 1
 
+    def idles(self, state):
+        """D stands at the stored level, so neither latch changes at a clock edge."""
+        return self.controls["next_state"](state.levels) == state.stored
+
     def _clocked(self, levels):
         return self.controls["clocked_on"](levels) == 1
 

@@ -114,6 +114,10 @@ class SequentialLogic:
                              if key in self.controls]
         self.data = list(self.controls[self.DATA].names)
 
+    def idles(self, state):
+        """Whether a clock edge from this state belongs to the clock's own energy."""
+        return True
+
     def _single(self, key):
         names = self.controls[key].names
         if len(names) != 1:

@@ -189,7 +189,8 @@ def plan(cell, corner, netlist):
         cases = logic.cases(pin)
         moving = list(dict.fromkeys(c.state for c in cases))
         quiet = [s for s in logic.states() if s not in moving
-                 and logic.step(s, (pin,)).stored is not None]
+                 and logic.step(s, (pin,)).stored is not None
+                 and (pin != logic.clock or logic.idles(s))]
         # a pin that moves no output carries its own energy table, as the clock does
         swept = pin == logic.clock or not cases
         outputs = [o for o in logic.functions if any(c.output == o for c in cases)] or [None]
