@@ -42,11 +42,11 @@ module huft__dff_1 (CLK, D, VGND, VNB, VPB, VPWR, Q);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3998236, 0.453978);  // slew 0.0531329, load 0.003556893
+        (posedge CLK => (Q +: D)) = (0.4019391, 0.4467239);  // slew 0.0531329, load 0.003556893
 
-        $setuphold(posedge CLK, D, 0.2174687, -0.062625, notifier);  // CLK slew 0.5, D slew 0.5
-        $width(posedge CLK, 0.5386719, 0, notifier);                 // CLK slew 0.5
-        $width(negedge CLK, 0.6964844, 0, notifier);                 // CLK slew 0.5
+        $setuphold(posedge CLK, D, 0.216, -0.06185938, notifier);  // CLK slew 0.5, D slew 0.5
+        $width(posedge CLK, 0.5359492, 0, notifier);               // CLK slew 0.5
+        $width(negedge CLK, 0.688207, 0, notifier);                // CLK slew 0.5
     endspecify
 endmodule
 `endcelldefine
