@@ -393,9 +393,8 @@ nor the tests exercise the notifier.
 7. Figures
 ==========
 
-The figures below come from ``.ci/run`` on a clean clone of commit d2c87e0,
-on 8 cores. That commit precedes huft__dff_1 and the split of the constraint
-runs per table, so neither is in the figures.
+The figures below come from ``.ci/run`` on a clean clone of commit b47990e,
+on 8 cores, with the Liberty that is committed.
 
 .. list-table::
    :header-rows: 1
@@ -406,41 +405,81 @@ runs per table, so neither is in the figures.
      - ss
      - ff
    * - Runs
-     - 22
-     - 22
-     - 22
+     - 33
+     - 33
+     - 33
    * - Transients
-     - 2,595
-     - 2,642
-     - 2,546
-   * - Of which constraint searches (cfglat_1)
-     - 651
-     - 698
-     - 602
+     - 3,435
+     - 3,538
+     - 3,326
+   * - Of which constraint searches (cfglat_1 and dff_1)
+     - 1,301
+     - 1,404
+     - 1,192
    * - ngspice time, summed over runs (s)
-     - 515
-     - 536
-     - 545
+     - 1,102
+     - 1,160
+     - 1,231
    * - Select delay and transition on ideal ramps, table against ngspice
      - +0.0 to +0.9%
-     - +0.0 to +0.4%
+     - -0.0 to +0.4%
      - +0.1 to +1.0%
    * - Slice path, tables against ngspice
      - +4.3 to +33.1%
      - +5.2 to +33.2%
      - -0.1 to +33.4%
 
-The whole characterisation took 210 s on 8 workers, against the plan's budget
-of 10 minutes, and cfglat_1's constraints took 1,951 transients at the three
-corners, against 7,000 for the library. The latch's runs are the longest, so
-they set the time.
+The whole characterisation took 459 s on 8 workers, against the plan's budget
+of 10 minutes, and the constraints took 3,897 transients at the three
+corners, against 7,000 for the library. The constraint tables of dff_1 are
+the longest runs, so they set the time.
+
+The table below gives the main figures of ``huft__dff_1`` from the committed
+Liberty. CLK to Q is read at the point that the Verilog model takes (53 ps
+on CLK, 3.56 fF on Q). Setup and hold are given at 10 ps on both pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - CLK to Q, rise and fall (ps)
+     - 402, 447
+     - 693, 767
+     - 276, 304
+   * - Setup, D rising and falling (ps)
+     - 143, 122
+     - 250, 232
+     - 97, 80
+   * - Hold, D rising and falling (ps)
+     - -38, -29
+     - -74, -33
+     - -23, -26
+   * - CLK high and low pulse at 10 ps (ps)
+     - 184, 358
+     - 346, 632
+     - 115, 239
+   * - CLK capacitance, rise and fall (fF)
+     - 1.859, 1.855
+     - 1.813, 1.804
+     - 1.897, 1.894
 
 In sign-off's ``arcs`` every delay, transition, capacitance, leakage and
 energy item passed except the select delays and one select transition of
 tgmux2_1, which lie 5 to 41% above the ideal-source figures (Section 4). All
-126 items of cfglat_1 passed, its setup, hold, recovery, removal and pulse
-widths among them: at each, the latch worked at the table value plus the
-tolerance and was disturbed 30% short of it.
+126 items of cfglat_1 and all 56 of dff_1 passed, their setup, hold,
+recovery, removal and pulse widths among them: at each, the cell worked at
+the table value plus the tolerance and was disturbed 30% short of it. dff_1's
+CLK energy at tt reads 55.0 fJ in Liberty against 54.0 fJ in sign-off's
+ngspice.
+
+The ``clk_cap`` bench of the same run gives dff_1 a worst-edge CLK
+capacitance of 1.858 fF at tt, 0.915 of the extracted dfxtp_1's at the worst
+corner, under the kit's tt Liberty value of 1.877 fF. ``huft.characterize.clockcap``
+finds the tt Liberty within 0.1% of the bench on both edges.
 
 The slice tables overstate the path because they add the later select's
 delay. spbuf_2 drives S through two stages and S_N through one, so S_N

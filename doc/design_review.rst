@@ -127,9 +127,9 @@ the drawn checks of every listed cell.
      - With 18 row cells an ordinary run judges 500 of 666 junctions.
      - note
      - Written down in the template document, Section 9.
-     - doc/template.rst; the fourteen cells built so far give 406
-       junctions, all judged in ``make check``; the 19 row cells of the
-       first release, the antenna diode among them, will give 741
+     - doc/template.rst; the sixteen cells built so far give 528
+       junctions, of which ``make check`` judges 500; the 19 row cells of
+       the first release, the antenna diode among them, will give 741
 
 2. Second review
 ================

@@ -256,7 +256,7 @@ used as now drawn.
 6. Figures
 ==========
 
-The figures below come from the .ci/run of commit d2c87e0 on a clean clone,
+The figures below come from the .ci/run of commit b47990e on a clean clone,
 on 8 cores, and are printed by that run or read from its flow's reports.
 
 .. list-table::
@@ -266,34 +266,37 @@ on 8 cores, and are printed by that run or read from its flow's reports.
    * - Figure
      - Value
    * - Flow time, netlist to final GDS
-     - 61 s (budget 300 s)
+     - 85 s (budget 300 s)
    * - Netlist instances
-     - 65: two of each row cell in the mixed network, 34 at the row ends
-       and ``far_gate``. Each row cell is used four times,
-       ``huft__cfglat_1`` five and ``huft__inv_1`` and ``huft__diode_2``
-       six times.
+     - 69: two of each row cell in the mixed network, 36 at the row ends
+       and ``far_gate``. Four of them are ``huft__dff_1``, each clocked
+       from ``clk``.
    * - Instances added by the flow
-     - 264 ``huft__tap_1``, 1692 ``huft__fill_8``, 83 ``_4``, 225 ``_2``,
-       269 ``_1`` and 4 ``huft__diode_2``
+     - 264 ``huft__tap_1``, 1679 ``huft__fill_8``, 80 ``_4``, 226 ``_2``,
+       267 ``_1``, 11 ``huft__diode_2`` and 3 clock buffers
+       (``huft__buf_4``), with no hold buffer
+   * - Clock tree
+     - ``clkbuf_0_clk`` and two buffers below it, two buffers on every path
+       from ``clk`` to a flop
    * - Utilisation
-     - 3.51% (1,000.3 um2 of cells other than fill in a core of 28,489.8 um2)
+     - 4.28% (1,218.0 um2 of cells other than fill in a core of 28,489.8 um2)
    * - Routed wire length
-     - 3,232 um (met1 1,701, met2 517, met3 1,014) with 218 vias, 46 signal
-       nets
+     - 4,636 um (met1 2,210, met2 605, met3 1,807, met4 12) with 291 vias
    * - Detailed routing violations
      - 0
    * - Antennas
-     - four violations after global routing, repaired by four diodes (on
-       ``far_in``, on the Q_N of a cfglat_1 at a row start, on the Y of an
-       inv_1 and on the HI of a tie cell); on the final block 0 violations,
-       4 diodes inserted, 46 nets checked
+     - seven violations after global routing, repaired by 8 diodes, and
+       three more rounds of one each; the 11 diodes sit on ``far_in``, on
+       ``clk`` and two nets of its tree, and on the outputs of a
+       tgmux2_1, a cfglat_1 and a dff_1 at the row starts. On the final
+       block 0 violations, 11 diodes inserted, 54 nets checked
    * - Routed length of ``far_in``
-     - 326.65 um
+     - 325.97 um
    * - Pin access
-     - 0 of 93 cell pins without an access point
+     - 0 of 111 cell pins without an access point
    * - Worst tap distance
-     - 13.897 um, the p diffusion of ``start13_decap_4`` at the start of
-       ROW_13, as at every row start whose own first tap is 27.6 um away
+     - 13.897 um, the p diffusion of ``start15_decap_8`` at the start of
+       ROW_15, as at every row start whose own first tap is 27.6 um away
    * - Sign-off ``routed``
-     - 18 of 18 items passed: KLayout and Magic DRC, LVS, and every row cell
+     - 19 of 19 items passed: KLayout and Magic DRC, LVS, and every row cell
        used as now drawn

@@ -504,13 +504,13 @@ CLK's contact lies on 2.21 at the supply column's x.
 ===========
 
 Sign-off places every pair of row cells side by side in every flip, up to
-500 junctions on an ordinary run and 5,000 with ``--release``. The fifteen
-cells built so far give 465 junctions in 26 rows (``signoff run
-signoff/huft.toml`` in the ``.ci/run`` of commit d2c87e0, which added
-``huft__cfglat_1``), so an ordinary run judges all of them.
-With the 19 row cells of the first release, the antenna diode among them,
-there will be 741 junctions, of which an ordinary run judges 500 and the
-release run all.
+500 junctions on an ordinary run and 5,000 with ``--release``. The sixteen
+cells built so far give 528 junctions, of which an ordinary run lays and
+judges 500 (``signoff run signoff/huft.toml`` in the ``.ci/run`` of commit
+b47990e, which added ``huft__dff_1``). The rest are judged only by the
+release run. With the 19 row cells of the first release, the antenna diode
+among them, there will be 741 junctions, of which an ordinary run judges 500
+and the release run all.
 
 10. Cell sizes
 ==============
