@@ -478,8 +478,19 @@ ngspice.
 
 The ``clk_cap`` bench of the same run gives dff_1 a worst-edge CLK
 capacitance of 1.858 fF at tt, 0.915 of the extracted dfxtp_1's at the worst
-corner, under the kit's tt Liberty value of 1.877 fF. ``huft.characterize.clockcap``
-finds the tt Liberty within 0.1% of the bench on both edges.
+corner, under the kit's tt Liberty value of 1.877 fF. At ss dff_1 misses the
+target, with 1.813 fF in its Liberty against 1.718 fF for dfxtp_1 in the
+kit's ss Liberty. At ff it meets it, with 1.897 fF against 1.937 fF.
+``huft.characterize.clockcap`` finds the tt Liberty within 0.1% of the bench
+on both edges.
+
+The extracted dff_1 is also above the kit's plain dfxtp_1 netlist,
+re-simulated, at every corner. That netlist gives 1.331, 1.288 and 1.365 fF
+at tt, ss and ff in the runs of the HUFT Design Review (Section 5, finding
+C2), against 1.859, 1.813 and 1.897 fF in dff_1's Liberty. The plain
+netlist holds no wiring, so this comparison is not like for like and is not
+a target. The like comparison, dff_1's schematic against the plain netlist,
+belongs to the clock-load study, which has not been run.
 
 The slice tables overstate the path because they add the later select's
 delay. spbuf_2 drives S through two stages and S_N through one, so S_N
